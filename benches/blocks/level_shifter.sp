@@ -1,0 +1,168 @@
+level_shifter block bench
+.param vt_shift=0.01 imbalance=0.02
+.param vmid_v={vddh/2*(1+vmid_pct/100)}
+
+* SUPPLIES
+* VMID ramps over 1 us while VDD is still 0, then VDD comes up
+vvdd vdd 0 pwl(0 0 1.1u 0 1.2u {vdd})
+vvmid vmid_src 0 pwl(0 0 1u {vmid_v})
+rmid vmid_src vmid 1
+vhalf_a half_a 0 {vdd/2}
+vhalf_q half_q 0 {vmid_v/2}
+
+* INPUT
+* a rises at 1.300, 1.302, 1.304 and 1.306 us and stays high after 1.308 us
+vina ina_src 0 pwl(0 {vdd} 1.3u {vdd} 1.30005u 0 1.301u 0 1.30105u {vdd} 1.302u {vdd} 1.30205u 0 1.303u 0 1.30305u {vdd}
++ 1.304u {vdd} 1.30405u 0 1.305u 0 1.30505u {vdd} 1.306u {vdd} 1.30605u 0 1.307u 0 1.30705u {vdd} 1.308u {vdd} 1.30805u 0)
+vinab inab_src 0 pwl(0 0 1.3u 0 1.30005u {vdd} 1.301u {vdd} 1.30105u 0 1.302u 0 1.30205u {vdd} 1.303u {vdd} 1.30305u 0
++ 1.304u 0 1.30405u {vdd} 1.305u {vdd} 1.30505u 0 1.306u 0 1.30605u {vdd} 1.307u {vdd} 1.30705u 0 1.308u 0 1.30805u {vdd})
+rina ina_src ina 50
+rinab inab_src inab 50
+
+* Two equal buffer output stages, so a and ab arrive together as they do from input_buffer
+xnia a ina 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xpia a ina vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xnib ab inab 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xpib ab inab vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+
+* DEVICE UNDER TEST
+vimid vmid vmid_dut 0
+xdut a ab q qb vmid_dut 0 level_shifter
+xlq ql q 0 vmid loadinv
+xlqb qbl qb 0 vmid loadinv
+
+* OTHER EIGHT SHIFTERS
+* Copies 1 and 2 see their pull-down gate lowered by vt_shift, which acts as a threshold raised by the
+* same amount. Copy 3 has its a-side pull-down leaking harder during power-up, against the skew.
+vshift1 a a1 {vt_shift}
+x1 a1 ab q1 qb1 vmid 0 level_shifter
+vshift2 ab ab2 {vt_shift}
+x2 a ab2 q2 qb2 vmid 0 level_shifter
+vimb a3 a pwl(0 {imbalance} 1.1u {imbalance} 1.12u 0)
+x3 a3 ab q3 qb3 vmid 0 level_shifter
+x4 a ab q4 qb4 vmid 0 level_shifter
+x5 a ab q5 qb5 vmid 0 level_shifter
+x6 a ab q6 qb6 vmid 0 level_shifter
+x7 a ab q7 qb7 vmid 0 level_shifter
+x8 a ab q8 qb8 vmid 0 level_shifter
+xl1q q1l q1 0 vmid loadinv
+xl1qb qb1l qb1 0 vmid loadinv
+xl2q q2l q2 0 vmid loadinv
+xl2qb qb2l qb2 0 vmid loadinv
+xl3q q3l q3 0 vmid loadinv
+xl3qb qb3l qb3 0 vmid loadinv
+xl4q q4l q4 0 vmid loadinv
+xl4qb qb4l qb4 0 vmid loadinv
+xl5q q5l q5 0 vmid loadinv
+xl5qb qb5l qb5 0 vmid loadinv
+xl6q q6l q6 0 vmid loadinv
+xl6qb qb6l qb6 0 vmid loadinv
+xl7q q7l q7 0 vmid loadinv
+xl7qb qb7l qb7 0 vmid loadinv
+xl8q q8l q8 0 vmid loadinv
+xl8qb qb8l qb8 0 vmid loadinv
+
+* LOW DRIVER FIRST STAGE
+.subckt loadinv out in vss vmid
+xn out in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xp out in vmid vmid sg13_hv_pmos w=8u l=0.4u ng=1
+.ends loadinv
+
+.control
+set num_threads=1
+save a ab q qb q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 half_a half_q vvdd#branch vimid#branch
+tran 10p 1.33u 0 100p
+
+let ha = v(half_a)[0]
+let hq = v(half_q)[0]
+
+* POWER-UP STATE
+meas tran pq0 find v(q) at=1.1u
+meas tran pqb0 find v(qb) at=1.1u
+let pq = pq0
+let pqb = pqb0
+foreach n 1 2 3 4 5 6 7 8
+  meas tran pqn find v(q$n) at=1.1u
+  meas tran pqbn find v(qb$n) at=1.1u
+  if pqn > pq
+    let pq = pqn
+  end
+  if pqbn < pqb
+    let pqb = pqbn
+  end
+end
+
+* DELAYS
+* Measured in the third period. A delay stays at 1 s if its event is missing, so every row fails.
+let tr = 1
+let tf = 1
+let tbr = 1
+let tbf = 1
+let tr1 = 1
+let tf1 = 1
+let tr2 = 1
+let tf2 = 1
+meas tran tr trig v(a) val=$&ha rise=1 td=1.3039u targ v(q) val=$&hq rise=1 td=1.3039u
+meas tran tf trig v(a) val=$&ha fall=1 td=1.3049u targ v(q) val=$&hq fall=1 td=1.3049u
+meas tran tbf trig v(ab) val=$&ha fall=1 td=1.3039u targ v(qb) val=$&hq fall=1 td=1.3039u
+meas tran tbr trig v(ab) val=$&ha rise=1 td=1.3049u targ v(qb) val=$&hq rise=1 td=1.3049u
+meas tran tr1 trig v(a) val=$&ha rise=1 td=1.3039u targ v(q1) val=$&hq rise=1 td=1.3039u
+meas tran tf1 trig v(a) val=$&ha fall=1 td=1.3049u targ v(q1) val=$&hq fall=1 td=1.3049u
+meas tran tr2 trig v(a) val=$&ha rise=1 td=1.3039u targ v(q2) val=$&hq rise=1 td=1.3039u
+meas tran tf2 trig v(a) val=$&ha fall=1 td=1.3049u targ v(q2) val=$&hq fall=1 td=1.3049u
+meas tran edge_a trig v(a) val=$&ha rise=1 td=1.3039u targ v(a) val=$&ha fall=1 td=1.3039u
+
+let tmax = tr
+if tf > tmax
+  let tmax = tf
+end
+if tbr > tmax
+  let tmax = tbr
+end
+if tbf > tmax
+  let tmax = tbf
+end
+
+* STATIC CURRENTS
+* worse of the two states, input low before the burst and input high after it
+meas tran idd_low avg vvdd#branch from=1.25u to=1.29u
+meas tran idd_high avg vvdd#branch from=1.32u to=1.33u
+meas tran imid_low avg vimid#branch from=1.25u to=1.29u
+meas tran imid_high avg vimid#branch from=1.32u to=1.33u
+let idd = -1e6*idd_low
+if -1e6*idd_high > idd
+  let idd = -1e6*idd_high
+end
+let imid = -1e6*imid_low
+if -1e6*imid_high > imid
+  let imid = -1e6*imid_high
+end
+
+let tpd_rise = 1e12*tr
+let tpd_fall = 1e12*tf
+let tpdb_rise = 1e12*tbr
+let tpdb_fall = 1e12*tbf
+let tpd_max = 1e12*tmax
+let skew = 1e12*(tr - tf)
+let skewb = 1e12*(tbr - tbf)
+let dr_a = 1e12*(tr1 - tr)
+let df_a = 1e12*(tf1 - tf)
+let dr_ab = 1e12*(tr2 - tr)
+let df_ab = 1e12*(tf2 - tf)
+echo "tpd_rise_ps = $&tpd_rise"
+echo "tpd_fall_ps = $&tpd_fall"
+echo "tpdb_rise_ps = $&tpdb_rise"
+echo "tpdb_fall_ps = $&tpdb_fall"
+echo "tpd_max_ps = $&tpd_max"
+echo "skew_ps = $&skew"
+echo "skewb_ps = $&skewb"
+echo "dtpd_rise_a_ps = $&dr_a"
+echo "dtpd_fall_a_ps = $&df_a"
+echo "dtpd_rise_ab_ps = $&dr_ab"
+echo "dtpd_fall_ab_ps = $&df_ab"
+echo "powerup_q_v = $&pq"
+echo "powerup_qb_v = $&pqb"
+echo "idd_ua = $&idd"
+echo "imid_ua = $&imid"
+.endc
+.end

@@ -1,0 +1,70 @@
+low_driver block bench, one slice's low side into its segment's loads
+.param vmid_pct=0 freq=500e6 en_level=1
+
+* SUPPLIES
+vvmid vmid_src 0 dc {vddh/2*(1+vmid_pct/100)}
+rvmid vmid_src vmid 1
+vvddh vddh 0 dc {vddh}
+
+* STIMULUS
+* q and qb come from a buffered pair, as out of the level shifter
+vin in_src 0 pulse(0 {vddh/2*(1+vmid_pct/100)} 0.2n 60p 60p {0.5/freq-60p} {1/freq})
+rin in_src in 50
+xin1n qb in 0 0 sg13_hv_nmos w=4u l=0.45u
+xin1p qb in vmid vmid sg13_hv_pmos w=8u l=0.4u
+xin2n q qb 0 0 sg13_hv_nmos w=4u l=0.45u
+xin2p q qb vmid vmid sg13_hv_pmos w=8u l=0.4u
+ven en 0 dc {en_level*vddh/2*(1+vmid_pct/100)}
+
+xdut q qb en gn sp cx vmid 0 low_driver
+
+* LOADS
+* one segment's mn1, the high-side shifter, and half of the eight x clamps
+xmn1 0 gn 0 0 sg13_hv_nmos w=96u l=0.45u ng=12
+xhigh sp gp cy vmid vddh 0 high_shifter
+xclamp x cx vmid vmid sg13_hv_pmos w=96u l=0.4u ng=12
+vx x 0 dc 1
+
+.tran 2p 4.2n
+.save v(q) v(gn) v(sp) v(cx) v(gp) v(cy) v(vmid) v(vddh)
+.control
+set num_threads=1
+run
+let half = v(vmid)[0]/2
+let hh = (v(vddh)[0] + v(vmid)[0])/2
+let low10 = 0.1*v(vmid)[0]
+let high90 = 0.9*v(vmid)[0]
+meas tran gn_rise_t when v(gn)=$&half rise=1 from=2.2n
+meas tran gn_fall_t when v(gn)=$&half fall=1 from=2.2n
+meas tran q_rise_t when v(q)=$&half rise=1 from=2.2n
+meas tran q_fall_t when v(q)=$&half fall=1 from=2.2n
+meas tran cx_rise_t when v(cx)=$&half rise=1 from=2.2n
+meas tran cx_fall_t when v(cx)=$&half fall=1 from=2.2n
+meas tran sp_rise_t when v(sp)=$&half rise=1 from=2.2n
+meas tran sp_fall_t when v(sp)=$&half fall=1 from=2.2n
+meas tran gp_rise_t when v(gp)=$&hh rise=1 from=2.2n
+meas tran gp_fall_t when v(gp)=$&hh fall=1 from=2.2n
+meas tran gn_tr trig v(gn) val=$&low10 rise=last targ v(gn) val=$&high90 rise=last
+meas tran gn_tf trig v(gn) val=$&high90 fall=last targ v(gn) val=$&low10 fall=last
+let gn_on_ps = (gn_rise_t - q_fall_t)*1e12
+let gn_off_ps = (gn_fall_t - q_rise_t)*1e12
+let sp_rise_ps = (sp_rise_t - q_fall_t)*1e12
+let sp_fall_ps = (sp_fall_t - q_rise_t)*1e12
+let dead_fall_ps = (gn_rise_t - gp_rise_t)*1e12
+let dead_rise_ps = (gp_fall_t - gn_fall_t)*1e12
+let cx_lead_ps = (gn_rise_t - cx_rise_t)*1e12
+let cx_lag_ps = (cx_fall_t - gn_fall_t)*1e12
+let gn_rise_ps = gn_tr*1e12
+let gn_fall_ps = gn_tf*1e12
+echo "gn_on_ps = $&gn_on_ps"
+echo "gn_off_ps = $&gn_off_ps"
+echo "sp_rise_ps = $&sp_rise_ps"
+echo "sp_fall_ps = $&sp_fall_ps"
+echo "dead_fall_ps = $&dead_fall_ps"
+echo "dead_rise_ps = $&dead_rise_ps"
+echo "cx_lead_ps = $&cx_lead_ps"
+echo "cx_lag_ps = $&cx_lag_ps"
+echo "gn_rise_ps = $&gn_rise_ps"
+echo "gn_fall_ps = $&gn_fall_ps"
+.endc
+.end

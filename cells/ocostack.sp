@@ -1,0 +1,51 @@
+.subckt ocostack in run fast out vdd vmid vddh vss
+xbuffer in run fast a ab f fb vdd vss input_buffer
+xenable f fb en enb vmid vss level_shifter
+
+* SLICES
+* Slices 0 and 1 always run and own the clamp lines. The others leave their clamp outputs
+* open, so a parked segment's clamps still follow the data.
+xs0 a ab vmid gn0 gp0 cx cy vmid vddh vss slice
+xs1 a ab vmid gn1 gp1 cx cy vmid vddh vss slice
+xs2 a ab en gn2 gp2 cx2 cy2 vmid vddh vss slice
+xs3 a ab en gn3 gp3 cx3 cy3 vmid vddh vss slice
+xs4 a ab en gn4 gp4 cx4 cy4 vmid vddh vss slice
+xs5 a ab en gn5 gp5 cx5 cy5 vmid vddh vss slice
+xs6 a ab en gn6 gp6 cx6 cy6 vmid vddh vss slice
+xs7 a ab en gn7 gp7 cx7 cy7 vmid vddh vss slice
+
+* STACK AND BIAS
+xbias vddh vbn vbp vss cascode_bias
+xstack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp out vmid vddh vss output_stack
+
+* DECOUPLING
+* about 190 pF on each half of the supply, for 0.1 V of VMID ripple at 500 MHz
+xdmid vmid vss cap_cmim w=30u l=30u m=141
+xdhigh vddh vmid cap_cmim w=30u l=30u m=141
+xdvdd vdd vss cap_cmim w=30u l=30u m=15
+
+* WIRE LOADS
+* distribution across the eight slices and the stack's gate lines
+xwa a vss cparasitic c=50f
+xwab ab vss cparasitic c=50f
+xwen en vss cparasitic c=40f
+xwcx cx vss cparasitic c=60f
+xwcy cy vss cparasitic c=60f
+xwgn0 gn0 vss cparasitic c=20f
+xwgn1 gn1 vss cparasitic c=20f
+xwgn2 gn2 vss cparasitic c=20f
+xwgn3 gn3 vss cparasitic c=20f
+xwgn4 gn4 vss cparasitic c=20f
+xwgn5 gn5 vss cparasitic c=20f
+xwgn6 gn6 vss cparasitic c=20f
+xwgn7 gn7 vss cparasitic c=20f
+xwgp0 gp0 vss cparasitic c=20f
+xwgp1 gp1 vss cparasitic c=20f
+xwgp2 gp2 vss cparasitic c=20f
+xwgp3 gp3 vss cparasitic c=20f
+xwgp4 gp4 vss cparasitic c=20f
+xwgp5 gp5 vss cparasitic c=20f
+xwgp6 gp6 vss cparasitic c=20f
+xwgp7 gp7 vss cparasitic c=20f
+xwout out vss cparasitic c=30f
+.ends ocostack

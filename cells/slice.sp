@@ -1,0 +1,11 @@
+.subckt slice a ab en gn gp cx cy vmid vddh vss
+xshift a ab q qb vmid vss level_shifter
+xlow q qb en gn sp cx vmid vss low_driver
+xhigh sp gp cy vmid vddh vss high_shifter
+
+* WIRE LOADS
+* estimates for the short hops inside one slice
+xwq q vss cparasitic c=5f
+xwqb qb vss cparasitic c=5f
+xwsp sp vss cparasitic c=8f
+.ends slice

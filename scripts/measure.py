@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""Figures of the Ocostack top-level benches, read from the raw file that each deck writes."""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Return {name: array} of the last plot in an ngspice raw file, binary or ASCII, real data only."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    plots = []
+    position = 0
+    while position < len(data):
+        header_end = -1
+        for marker in (b"Binary:\n", b"Values:\n"):
+            found = data.find(marker, position)
+            if found >= 0 and (header_end < 0 or found < header_end):
+                header_end, kind = found, marker
+        if header_end < 0:
+            break
+        header = data[position:header_end].decode("latin-1")
+        fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.M))
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: raw header without variable and point counts")
+        if "complex" in fields.get("Flags", ""):
+            raise MeasureError(f"{path}: complex data is not supported")
+        listing = re.split(r"^Variables:", header, maxsplit=1, flags=re.M)
+        if len(listing) != 2:
+            raise MeasureError(f"{path}: raw header without a variable list")
+        names = []
+        for line in listing[1].strip().splitlines()[:count]:
+            parts = line.split()
+            if len(parts) < 2:
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+        if len(names) != count:
+            raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared")
+        body = header_end + len(kind)
+        if kind == b"Binary:\n":
+            size = count * points * 8
+            if body + size > len(data):
+                raise MeasureError(f"{path}: binary data cut short")
+            values = np.frombuffer(data[body:body + size], dtype="<f8").reshape(points, count)
+            position = body + size
+        else:
+            text = data[body:].decode("latin-1")
+            stop = text.find("Title:")
+            chunk = text if stop < 0 else text[:stop]
+            numbers = []
+            for token in chunk.split():
+                try:
+                    numbers.append(float(token))
+                except ValueError:
+                    raise MeasureError(f"{path}: garbled value {token!r}")
+            if len(numbers) != points * (count + 1):
+                raise MeasureError(f"{path}: {len(numbers)} numbers for {points} points of {count} variables")
+            values = np.array(numbers).reshape(points, count + 1)[:, 1:]
+            position = body + (len(chunk) if stop >= 0 else len(text))
+        plots.append(dict(zip(names, values.T.copy())))
+        while position < len(data) and data[position:position + 1] in b"\n\r ":
+            position += 1
+    if not plots:
+        raise MeasureError(f"{path}: no plot found")
+    return plots[-1]
+
+
+def vector(raw, name):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in raw:
+            return raw[key]
+    raise MeasureError(f"vector {name} is not in the raw file")
+
+
+# WAVEFORM PRIMITIVES
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level going up (+1) or down (-1), by linear interpolation."""
+    above = value >= level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def alternating(rises, falls):
+    """Merge rising and falling times into one list of (time, +1/-1) that alternates, dropping ringing repeats."""
+    events = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    kept = []
+    for event in events:
+        if not kept or kept[-1][1] != event[1]:
+            kept.append(event)
+    return kept
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def window_extreme(time, value, start, stop, pick):
+    inside = (time >= start) & (time <= stop)
+    points = value[inside]
+    # the window's end points by interpolation, so a short window still has a value
+    ends = np.interp([start, stop], time, value)
+    return pick(np.concatenate([points, ends]))
+
+
+# TRANSIENT FIGURES
+
+def edges(time, vin, vout, vddh, vdd, start):
+    """Rise, fall, swing, duty error and delay over the measured window from start to the end of the run."""
+    stop = time[-1]
+    half_in = vdd / 2
+    in_events = [e for e in alternating(crossings(time, vin, half_in, 1), crossings(time, vin, half_in, -1))
+                 if e[0] >= start]
+    in_rises = [t for t, d in in_events if d > 0]
+    if len(in_rises) < 2:
+        raise MeasureError("fewer than two input rising edges in the measured window")
+    period = float(np.mean(np.diff(in_rises)))
+
+    low, mid, high = 0.1 * vddh, 0.5 * vddh, 0.9 * vddh
+    out_events = alternating(crossings(time, vout, mid, 1), crossings(time, vout, mid, -1))
+    up10, up90 = crossings(time, vout, low, 1), crossings(time, vout, high, 1)
+    down90, down10 = crossings(time, vout, high, -1), crossings(time, vout, low, -1)
+
+    rise, fall = [], []
+    for when, direction in out_events:
+        if when < start:
+            continue
+        if direction > 0:
+            before, after = up10[up10 <= when], up90[up90 >= when]
+            if not len(before) or not len(after):
+                raise MeasureError(f"rising edge at {when:.4e} s never reaches 10 % and 90 % of VDDH")
+            rise.append(after[0] - before[-1])
+        else:
+            before, after = down90[down90 <= when], down10[down10 >= when]
+            if not len(before) or not len(after):
+                raise MeasureError(f"falling edge at {when:.4e} s never reaches 90 % and 10 % of VDDH")
+            fall.append(after[0] - before[-1])
+
+    # match each input crossing to the first output crossing of the same sense after it
+    delays = {1: [], -1: []}
+    matched = []
+    for when, direction in in_events:
+        later = [t for t, d in out_events if d == direction and t > when]
+        if later and later[0] - when < period / 2 + period:
+            delays[direction].append(later[0] - when)
+            matched.append((when, direction, later[0]))
+    delay = float(np.mean(delays[1] + delays[-1])) if delays[1] or delays[-1] else 0.0
+
+    # swing: the last 20 % of each half period, ending where the next output edge starts,
+    # taken as its 50 % crossing less 0.625 of its 10-90 % time (the foot of a straight edge)
+    leaves = {}
+    for when, direction, out in matched:
+        before = down90[down90 <= out] if direction < 0 else up10[up10 <= out]
+        after = down10[down10 >= out] if direction < 0 else up90[up90 >= out]
+        leaves[when] = out - 0.625 * (after[0] - before[-1]) if len(before) and len(after) else out
+    highs, lows = [], []
+    for (t_a, d_a), (t_b, _) in zip(in_events, in_events[1:]):
+        end = leaves.get(t_b, t_b + delay)
+        if end > stop:
+            break
+        segment = (end - 0.2 * (t_b - t_a), end)
+        if d_a > 0:
+            highs.append(window_extreme(time, vout, *segment, np.min))
+        else:
+            lows.append(window_extreme(time, vout, *segment, np.max))
+    if not highs or not lows:
+        raise MeasureError("the measured window holds no complete high and low half period")
+    swing = (min(highs) - max(lows)) / vddh * 100
+
+    duty = []
+    for (t_r, d_r, o_r), (t_f, d_f, o_f) in zip(matched, matched[1:]):
+        if d_r > 0 and d_f < 0:
+            duty.append(((o_f - o_r) - (t_f - t_r)) / period * 100)
+    figures = {"swing_pct": swing, "period_ps": period * 1e12}
+    if rise:
+        figures["rise_ps"] = max(rise) * 1e12
+    if fall:
+        figures["fall_ps"] = max(fall) * 1e12
+    if duty:
+        figures["duty_error_pct"] = max(duty, key=abs)
+    if delays[1]:
+        figures["delay_rise_ps"] = float(np.mean(delays[1])) * 1e12
+    if delays[-1]:
+        figures["delay_fall_ps"] = float(np.mean(delays[-1])) * 1e12
+    if delays[1] and delays[-1]:
+        figures["delay_ps"] = delay * 1e12
+    return figures
+
+
+def power(time, supplies, start, stop):
+    """Average power each supply delivers, in mW, with the sum. supplies: {name: (volts, amps into +)}."""
+    figures = {}
+    total = 0.0
+    for name, (volts, amps) in supplies.items():
+        delivered = window_mean(time, -volts * amps, start, stop) * 1e3
+        figures[f"i_{name}_ma"] = window_mean(time, -amps, start, stop) * 1e3
+        figures[f"p_{name}_mw"] = delivered
+        total += delivered
+    figures["power_mw"] = total
+    return figures
+
+
+def pulses(time, value, level, start=None):
+    """(rise, fall) pairs of the high pulses of value at level, after start."""
+    events = alternating(crossings(time, value, level, 1), crossings(time, value, level, -1))
+    found = []
+    for (t_a, d_a), (t_b, d_b) in zip(events, events[1:]):
+        if d_a > 0 and d_b < 0 and (start is None or t_a >= start):
+            found.append((t_a, t_b))
+    return found
+
+
+def function_errors(time, vin, vout, vddh, vdd, start, latency):
+    """Input pulses that do not come out as exactly one full-swing output pulse within latency."""
+    inputs = pulses(time, vin, vdd / 2, start)
+    if not inputs:
+        raise MeasureError("no input pulse in the measured window")
+    outputs = pulses(time, vout, vddh / 2)
+    errors = 0
+    claimed = set()
+    for number, (rise, fall) in enumerate(inputs):
+        next_rise = inputs[number + 1][0] if number + 1 < len(inputs) else time[-1] - latency
+        mine = [k for k, (r, f) in enumerate(outputs) if rise < r <= rise + latency and r < next_rise + latency]
+        if len(mine) != 1:
+            errors += 1
+            continue
+        r, f = outputs[mine[0]]
+        top = window_extreme(time, vout, r, f, np.max)
+        following = outputs[mine[0] + 1][0] if mine[0] + 1 < len(outputs) else time[-1]
+        bottom = window_extreme(time, vout, f, following, np.min)
+        if top < 0.9 * vddh or bottom > 0.1 * vddh:
+            errors += 1
+        claimed.add(mine[0])
+    # output pulses that no input pulse explains
+    for k, (r, f) in enumerate(outputs):
+        if k not in claimed and r >= inputs[0][0]:
+            errors += 1
+    return {"errors": errors, "pulses": len(inputs)}
+
+
+# DEVICE STRESS
+
+DEVICE = re.compile(r"^(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S*sg13g2_hv_[np]mos\S*)", re.I)
+
+
+def hv_devices(listing):
+    """(name, drain, gate, source) of every hv MOS in an expanded ngspice listing."""
+    devices = []
+    for line in listing.splitlines():
+        line = line.strip()
+        if re.match(r"^\d+\s*:", line):
+            line = line.split(":", 1)[1].strip()
+        match = DEVICE.match(line)
+        if match:
+            name, drain, gate, source = match.group(1, 2, 3, 4)
+            devices.append((name.lower(), drain.lower(), gate.lower(), source.lower()))
+    return devices
+
+
+def stress(raw, devices):
+    """The largest |Vgs|, |Vds| or |Vgd| of any device over the run, with the device and the pair."""
+    if not devices:
+        raise MeasureError("the listing names no hv device")
+    worst = (-1.0, "", "")
+    cache = {}
+
+    def node(name):
+        if name in ("0", "gnd"):
+            return 0.0
+        if name not in cache:
+            cache[name] = vector(raw, name)
+        return cache[name]
+
+    for name, drain, gate, source in devices:
+        d, g, s = node(drain), node(gate), node(source)
+        for pair, difference in (("gs", g - s), ("ds", d - s), ("gd", g - d)):
+            peak = float(np.max(np.abs(difference)))
+            if peak > worst[0]:
+                worst = (peak, name, pair)
+    return {"peak_v": worst[0], "device": worst[1], "pair": worst[2]}
+
+
+# HOLD FIGURES
+
+def hold(time, vout, vddh_value, windows, gates, iq_windows, iq_amps):
+    """Output deviation from its rail, overlap of the stack halves, and the largest idle VDDH current.
+
+    windows: [(kind, start, stop, rail volts)] with kind powerup or hold; gates: {segment: (gn, gp)}.
+    """
+    figures = {}
+    for kind in ("powerup", "hold"):
+        mine = [w for w in windows if w[0] == kind]
+        if not mine:
+            raise MeasureError(f"no {kind} window")
+        worst = 0.0
+        for _, start, stop, rail in mine:
+            away = window_extreme(time, np.abs(vout - rail), start, stop, np.max)
+            worst = max(worst, away / vddh_value * 100)
+        figures[f"{kind}_dev_pct"] = worst
+    if not gates:
+        raise MeasureError("no stack gate voltages")
+    overlap = 0.0
+    for gn, gp in gates.values():
+        both = np.minimum(gn, vddh_value - gp)
+        for _, start, stop, _ in windows:
+            overlap = max(overlap, window_extreme(time, both, start, stop, np.max))
+    figures["overlap_v"] = overlap
+    if not iq_windows:
+        raise MeasureError("no iq window")
+    figures["iq_vddh_ua"] = max(-window_mean(time, iq_amps, start, stop) * 1e6 for start, stop in iq_windows)
+    return figures
+
+
+def read_windows(path):
+    windows = []
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    for line in lines:
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != 4 or parts[0] not in ("powerup", "hold", "iq"):
+            raise MeasureError(f"garbled window line {line.strip()!r}")
+        try:
+            windows.append((parts[0], float(parts[1]), float(parts[2]), float(parts[3])))
+        except ValueError:
+            raise MeasureError(f"garbled window line {line.strip()!r}")
+    return windows
+
+
+# COMMAND LINE
+
+def emit(figures):
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["tran", "func", "stress", "hold"])
+    parser.add_argument("--raw", default="tran.raw")
+    parser.add_argument("--listing", default="listing.txt")
+    parser.add_argument("--settle", type=float, default=4e-9, help="seconds before the measured window")
+    parser.add_argument("--latency", type=float, default=1.5e-9, help="longest input-to-output delay (func)")
+    parser.add_argument("--windows", default="windows.txt", help="hold windows, one 'kind start stop rail' a line")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = lambda name: name if os.path.isabs(name) else os.path.join(folder, name)
+    try:
+        raw = read_raw(path(args.raw))
+        time = vector(raw, "time")
+        if args.kind == "stress":
+            listing = open(path(args.listing)).read() if os.path.exists(path(args.listing)) else None
+            if listing is None:
+                raise MeasureError(f"no listing at {path(args.listing)}")
+            emit(stress(raw, hv_devices(listing)))
+            return 0
+        vddh = float(np.mean(vector(raw, "vddh")))
+        vout = vector(raw, "load")
+        if args.kind == "hold":
+            windows = read_windows(args.windows)
+            rails = [(kind, start, stop, rail * vddh) for kind, start, stop, rail in windows if kind != "iq"]
+            iq = [(start, stop) for kind, start, stop, _ in windows if kind == "iq"]
+            gates = {k: (vector(raw, f"xdut.gn{k}"), vector(raw, f"xdut.gp{k}")) for k in range(8)}
+            emit(hold(time, vout, vddh, rails, gates, iq, vector(raw, "i(vvddh)")))
+            return 0
+        vin = vector(raw, "in")
+        vdd = float(np.mean(vector(raw, "vdd")))
+        if args.kind == "func":
+            emit(function_errors(time, vin, vout, vddh, vdd, args.settle, args.latency))
+            return 0
+        figures = edges(time, vin, vout, vddh, vdd, args.settle)
+        supplies = {"vdd": (vector(raw, "vdd"), vector(raw, "i(vvdd)")),
+                    "vmid": (vector(raw, "vmid_src"), vector(raw, "i(vvmid)")),
+                    "vddh": (vector(raw, "vddh"), vector(raw, "i(vvddh)"))}
+        periods = int((time[-1] - args.settle) / (figures["period_ps"] * 1e-12) + 1e-3)
+        if periods < 1:
+            raise MeasureError("the measured window is shorter than one period")
+        stop = args.settle + periods * figures["period_ps"] * 1e-12
+        figures.update(power(time, supplies, args.settle, stop))
+        emit(figures)
+        return 0
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
