@@ -1,7 +1,7 @@
 .subckt high_shifter sp gp cy vmid vddh vss
 
 * COUPLING
-xcb x sp cap_cmim w=45u l=45u
+xcb x sp cap_cmim w=30u l=30u m=4
 
 * DIVIDER
 xrtop vddh x vss rhigh w=0.5u l=185u
@@ -14,27 +14,32 @@ xkfn x xk vmid vss sg13_hv_nmos w=0.6u l=0.45u
 xkfp x xk vddh vddh sg13_hv_pmos w=1.2u l=0.4u
 
 * START-UP
-xsup x su vddh vddh sg13_hv_pmos w=8u l=0.4u
+xsup x su vddh vddh sg13_hv_pmos w=48u l=0.4u ng=6
 xsur vddh su vss rhigh w=0.5u l=460u
 xsuc su vmid cap_cmim w=20u l=20u
+xsen sd su vmid vss sg13_hv_nmos w=0.6u l=0.45u
+xsep sd su vddh vddh sg13_hv_pmos w=0.6u l=0.4u
 
 * PULL-UP GATE
-xpgn pg x vmid vss sg13_hv_nmos w=30u l=0.45u ng=4
-xpgp pg x vddh vddh sg13_hv_pmos w=64u l=0.4u ng=8
+xpgn pg x vmid vss sg13_hv_nmos w=36u l=0.45u ng=4
+xpgp pg x vddh vddh sg13_hv_pmos w=60u l=0.4u ng=8
 
 * DEAD TIME
-xrd x xd vss rppd w=1u l=4.6u
+xrd x xd vss rppd w=1u l=2u
 
 * PULL-DOWN GATE
-xngn ng x vmid vss sg13_hv_nmos w=24u l=0.45u ng=4
-xngp nr x vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4
-xngq ng xd nr vddh sg13_hv_pmos w=40u l=0.4u ng=4
+xngn ng x vmid vss sg13_hv_nmos w=50u l=0.45u ng=6
+xnge ne sd vddh vddh sg13_hv_pmos w=240u l=0.4u ng=30
+xngp nr x ne vddh sg13_hv_pmos w=60u l=0.4u ng=8
+xngq ng xd nr vddh sg13_hv_pmos w=60u l=0.4u ng=8
+xngd ng xd vmid vss sg13_hv_nmos w=4u l=0.45u
 
 * GP DRIVER
-xp4 gp pg vddh vddh sg13_hv_pmos w=200u l=0.4u ng=24
-xn4 gp ng vmid vss sg13_hv_nmos w=100u l=0.45u ng=12
+xp4 gp pg vddh vddh sg13_hv_pmos w=160u l=0.4u ng=20
+xp5 gp ng vddh vddh sg13_hv_pmos w=20u l=0.4u ng=2
+xn4 gp ng vmid vss sg13_hv_nmos w=120u l=0.45u ng=16
 
 * CY DRIVER
-xcyn cy pg vmid vss sg13_hv_nmos w=20u l=0.45u ng=4
-xcyp cy pg vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4
+xcyn cy pg vmid vss sg13_hv_nmos w=24u l=0.45u ng=4
+xcyp cy pg vddh vddh sg13_hv_pmos w=40u l=0.4u ng=6
 .ends high_shifter

@@ -1,7 +1,6 @@
 high_shifter block bench
 .param vmid_pct=0
 .param vm={vddh/2*(1+vmid_pct/100)}
-.param drive=1
 
 * SUPPLIES
 vvddh vddh 0 pwl(0 0 1u {vddh})
@@ -30,8 +29,8 @@ vdata data 0 pwl(
 * Stand-in for the low driver's last stage in the VMID domain: sp is the inverse of the data.
 edata datav 0 data 0 {vm}
 rdata datav dg 50
-xdrn spd dg 0 0 sg13_hv_nmos w={6u*drive} l=0.45u
-xdrp spd dg vmid vmid sg13_hv_pmos w={12u*drive} l=0.4u ng=2
+xdrn spd dg 0 0 sg13_hv_nmos w=40u l=0.45u ng=6
+xdrp spd dg vmid vmid sg13_hv_pmos w=120u l=0.4u ng=16
 vsp spd sp 0
 
 * DUT
@@ -51,7 +50,7 @@ xcyextra cy vmid cap_cmim w=10u l=10u
 .control
 set num_threads=1
 save v(data) v(sp) v(gp) v(cy) v(vmid) v(vddh) i(vvddh) i(vsp)
-+ v(xdut.x) v(xdut.xk) v(xdut.su) v(xdut.pg) v(xdut.xd) v(xdut.ng) v(xdut.nr)
++ v(xdut.x) v(xdut.xk) v(xdut.su) v(xdut.sd) v(xdut.pg) v(xdut.xd) v(xdut.ng) v(xdut.nr) v(xdut.ne)
 tran 1p 22.124u 0 20n
 
 * LEVELS
@@ -199,12 +198,12 @@ let x_max = vecmax(v(xdut.x) - v(vddh))
 
 * STRESS
 * Drain, gate and source of every hv device of the block.
-set drains = ( xdut.xk xdut.x xdut.pg xdut.ng gp cy xdut.xk xdut.x xdut.x xdut.pg xdut.nr xdut.ng gp cy )
-set gates = ( xdut.x xdut.xk xdut.x xdut.x xdut.ng xdut.pg xdut.x xdut.xk xdut.su xdut.x xdut.x xdut.xd xdut.pg xdut.pg )
-set sources = ( vmid vmid vmid vmid vmid vmid vddh vddh vddh vddh vddh xdut.nr vddh vddh )
+set drains = ( xdut.xk xdut.x xdut.sd xdut.pg xdut.ng xdut.ng gp cy xdut.xk xdut.x xdut.x xdut.sd xdut.pg xdut.ne xdut.nr xdut.ng gp gp cy )
+set gates = ( xdut.x xdut.xk xdut.su xdut.x xdut.x xdut.xd xdut.ng xdut.pg xdut.x xdut.xk xdut.su xdut.su xdut.x xdut.sd xdut.x xdut.xd xdut.pg xdut.ng xdut.pg )
+set sources = ( vmid vmid vmid vmid vmid vmid vmid vmid vddh vddh vddh vddh vddh vddh xdut.ne xdut.nr vddh vddh vddh )
 let peak = 0
 let j = 1
-while j <= 14
+while j <= 19
   let vgs = vecmax(abs(v($gates[$&j]) - v($sources[$&j])))
   let vds = vecmax(abs(v($drains[$&j]) - v($sources[$&j])))
   let vgd = vecmax(abs(v($gates[$&j]) - v($drains[$&j])))

@@ -20,10 +20,10 @@ rina ina_src ina 50
 rinab inab_src inab 50
 
 * Two equal buffer output stages, so a and ab arrive together as they do from input_buffer
-xnia a ina 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xpia a ina vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xnib ab inab 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xpib ab inab vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xnia a ina 0 0 sg13_lv_nmos w=24u l=0.13u ng=6
+xpia a ina vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xnib ab inab 0 0 sg13_lv_nmos w=24u l=0.13u ng=6
+xpib ab inab vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
 * DEVICE UNDER TEST
 vimid vmid vmid_dut 0
@@ -40,27 +40,15 @@ vshift2 ab ab2 {vt_shift}
 x2 a ab2 q2 qb2 vmid 0 level_shifter
 vimb a3 a pwl(0 {imbalance} 1.1u {imbalance} 1.12u 0)
 x3 a3 ab q3 qb3 vmid 0 level_shifter
-x4 a ab q4 qb4 vmid 0 level_shifter
-x5 a ab q5 qb5 vmid 0 level_shifter
-x6 a ab q6 qb6 vmid 0 level_shifter
-x7 a ab q7 qb7 vmid 0 level_shifter
-x8 a ab q8 qb8 vmid 0 level_shifter
+x4 a ab q4 qb4 vmid 0 level_shifter m=5
 xl1q q1l q1 0 vmid loadinv
 xl1qb qb1l qb1 0 vmid loadinv
 xl2q q2l q2 0 vmid loadinv
 xl2qb qb2l qb2 0 vmid loadinv
 xl3q q3l q3 0 vmid loadinv
 xl3qb qb3l qb3 0 vmid loadinv
-xl4q q4l q4 0 vmid loadinv
-xl4qb qb4l qb4 0 vmid loadinv
-xl5q q5l q5 0 vmid loadinv
-xl5qb qb5l qb5 0 vmid loadinv
-xl6q q6l q6 0 vmid loadinv
-xl6qb qb6l qb6 0 vmid loadinv
-xl7q q7l q7 0 vmid loadinv
-xl7qb qb7l qb7 0 vmid loadinv
-xl8q q8l q8 0 vmid loadinv
-xl8qb qb8l qb8 0 vmid loadinv
+xl4q q4l q4 0 vmid loadinv m=5
+xl4qb qb4l qb4 0 vmid loadinv m=5
 
 * LOW DRIVER FIRST STAGE
 .subckt loadinv out in vss vmid
@@ -70,8 +58,8 @@ xp out in vmid vmid sg13_hv_pmos w=8u l=0.4u ng=1
 
 .control
 set num_threads=1
-save a ab q qb q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 half_a half_q vvdd#branch vimid#branch
-tran 10p 1.33u 0 100p
+save a ab q qb q1 q2 q3 q4 qb1 qb2 qb3 qb4 half_a half_q vvdd#branch vimid#branch
+tran 10p 1.33u 0 1n
 
 let ha = v(half_a)[0]
 let hq = v(half_q)[0]
@@ -81,7 +69,7 @@ meas tran pq0 find v(q) at=1.1u
 meas tran pqb0 find v(qb) at=1.1u
 let pq = pq0
 let pqb = pqb0
-foreach n 1 2 3 4 5 6 7 8
+foreach n 1 2 3 4
   meas tran pqn find v(q$n) at=1.1u
   meas tran pqbn find v(qb$n) at=1.1u
   if pqn > pq
@@ -133,9 +121,9 @@ let idd = -1e6*idd_low
 if -1e6*idd_high > idd
   let idd = -1e6*idd_high
 end
-let imid = -1e6*imid_low
-if -1e6*imid_high > imid
-  let imid = -1e6*imid_high
+let imid = 1e6*imid_low
+if 1e6*imid_high > imid
+  let imid = 1e6*imid_high
 end
 
 let tpd_rise = 1e12*tr
