@@ -19,16 +19,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # DESIGN RUNS
 tran:
-	signoff sim $(CONFIG) tran_$(RANGE) --corner $(CORNER) $(NETLIST_FLAG) $(AT_FLAG)
+	signoff sim $(CONFIG) tran_$(RANGE) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 mc:
 	signoff sim $(CONFIG) tran_$(RANGE) --corner slow_cold --samples $(SAMPLES) $(NETLIST_FLAG) $(AT_FLAG)
 
 stress hold func:
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(NETLIST_FLAG) $(AT_FLAG)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 block:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(NETLIST_FLAG) $(AT_FLAG)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 # TESTS
 test: unit signoff

@@ -168,13 +168,13 @@ def edges(time, vin, vout, vddh, vdd, start):
             matched.append((when, direction, later[0]))
     delay = float(np.mean(delays[1] + delays[-1])) if delays[1] or delays[-1] else 0.0
 
-    # swing: the last 20 % of each half period, ending where the next output edge starts,
-    # taken as its 50 % crossing less 0.625 of its 10-90 % time (the foot of a straight edge)
+    # swing: the last 20 % of each half period, ending one 10-90 % edge time ahead of the next
+    # output edge's 50 % crossing, so that neither the edge nor the dead-time assist before it counts
     leaves = {}
     for when, direction, out in matched:
         before = down90[down90 <= out] if direction < 0 else up10[up10 <= out]
         after = down10[down10 >= out] if direction < 0 else up90[up90 >= out]
-        leaves[when] = out - 0.625 * (after[0] - before[-1]) if len(before) and len(after) else out
+        leaves[when] = out - (after[0] - before[-1]) if len(before) and len(after) else out
     highs, lows = [], []
     for (t_a, d_a), (t_b, _) in zip(in_events, in_events[1:]):
         end = leaves.get(t_b, t_b + delay)

@@ -11,11 +11,11 @@ vhalf_a half_a 0 {vdd/2}
 vhalf_q half_q 0 {vmid_v/2}
 
 * INPUT
-* a rises at 1.300, 1.302, 1.304 and 1.306 us and stays high after 1.308 us
-vina ina_src 0 pwl(0 {vdd} 1.3u {vdd} 1.30005u 0 1.301u 0 1.30105u {vdd} 1.302u {vdd} 1.30205u 0 1.303u 0 1.30305u {vdd}
-+ 1.304u {vdd} 1.30405u 0 1.305u 0 1.30505u {vdd} 1.306u {vdd} 1.30605u 0 1.307u 0 1.30705u {vdd} 1.308u {vdd} 1.30805u 0)
-vinab inab_src 0 pwl(0 0 1.3u 0 1.30005u {vdd} 1.301u {vdd} 1.30105u 0 1.302u 0 1.30205u {vdd} 1.303u {vdd} 1.30305u 0
-+ 1.304u 0 1.30405u {vdd} 1.305u {vdd} 1.30505u 0 1.306u 0 1.30605u {vdd} 1.307u {vdd} 1.30705u 0 1.308u 0 1.30805u {vdd})
+* a rises at 1.400, 1.402, 1.404 and 1.406 us, falls 1 ns later, and rises for good at 1.408 us
+vina ina_src 0 pwl(0 {vdd} 1.4u {vdd} 1.40005u 0 1.401u 0 1.40105u {vdd} 1.402u {vdd} 1.40205u 0 1.403u 0 1.40305u {vdd}
++ 1.404u {vdd} 1.40405u 0 1.405u 0 1.40505u {vdd} 1.406u {vdd} 1.40605u 0 1.407u 0 1.40705u {vdd} 1.408u {vdd} 1.40805u 0)
+vinab inab_src 0 pwl(0 0 1.4u 0 1.40005u {vdd} 1.401u {vdd} 1.40105u 0 1.402u 0 1.40205u {vdd} 1.403u {vdd} 1.40305u 0
++ 1.404u 0 1.40405u {vdd} 1.405u {vdd} 1.40505u 0 1.406u 0 1.40605u {vdd} 1.407u {vdd} 1.40705u 0 1.408u 0 1.40805u {vdd})
 rina ina_src ina 50
 rinab inab_src inab 50
 
@@ -32,8 +32,9 @@ xlq ql q 0 vmid loadinv
 xlqb qbl qb 0 vmid loadinv
 
 * OTHER EIGHT SHIFTERS
-* Copies 1 and 2 see their pull-down gate lowered by vt_shift, which acts as a threshold raised by the
-* same amount. Copy 3 has its a-side pull-down leaking harder during power-up, against the skew.
+* Copies 1 and 2 see one input lowered by vt_shift, which acts as a threshold raised by the same
+* amount on every device that input drives. Copy 3 has a raised by imbalance during power-up,
+* which pushes its latch toward q high, against the skew. Copy 4 stands for the other five.
 vshift1 a a1 {vt_shift}
 x1 a1 ab q1 qb1 vmid 0 level_shifter
 vshift2 ab ab2 {vt_shift}
@@ -59,7 +60,7 @@ xp out in vmid vmid sg13_hv_pmos w=8u l=0.4u ng=1
 .control
 set num_threads=1
 save a ab q qb q1 q2 q3 q4 qb1 qb2 qb3 qb4 half_a half_q vvdd#branch vimid#branch
-tran 10p 1.33u 0 1n
+tran 10p 1.7u 0 5n
 
 let ha = v(half_a)[0]
 let hq = v(half_q)[0]
@@ -81,24 +82,37 @@ foreach n 1 2 3 4
 end
 
 * DELAYS
-* Measured in the third period. A delay stays at 1 s if its event is missing, so every row fails.
+* Measured in the third period. A delay whose event is missing stays at 1 s, so its row fails.
 let tr = 1
 let tf = 1
 let tbr = 1
 let tbf = 1
 let tr1 = 1
 let tf1 = 1
+let tbr1 = 1
+let tbf1 = 1
 let tr2 = 1
 let tf2 = 1
-meas tran tr trig v(a) val=$&ha rise=1 td=1.3039u targ v(q) val=$&hq rise=1 td=1.3039u
-meas tran tf trig v(a) val=$&ha fall=1 td=1.3049u targ v(q) val=$&hq fall=1 td=1.3049u
-meas tran tbf trig v(ab) val=$&ha fall=1 td=1.3039u targ v(qb) val=$&hq fall=1 td=1.3039u
-meas tran tbr trig v(ab) val=$&ha rise=1 td=1.3049u targ v(qb) val=$&hq rise=1 td=1.3049u
-meas tran tr1 trig v(a) val=$&ha rise=1 td=1.3039u targ v(q1) val=$&hq rise=1 td=1.3039u
-meas tran tf1 trig v(a) val=$&ha fall=1 td=1.3049u targ v(q1) val=$&hq fall=1 td=1.3049u
-meas tran tr2 trig v(a) val=$&ha rise=1 td=1.3039u targ v(q2) val=$&hq rise=1 td=1.3039u
-meas tran tf2 trig v(a) val=$&ha fall=1 td=1.3049u targ v(q2) val=$&hq fall=1 td=1.3049u
-meas tran edge_a trig v(a) val=$&ha rise=1 td=1.3039u targ v(a) val=$&ha fall=1 td=1.3039u
+let tbr2 = 1
+let tbf2 = 1
+let ta = 1
+meas tran tr trig v(a) val=$&ha rise=1 td=1.4039u targ v(q) val=$&hq rise=1 td=1.4039u
+meas tran tf trig v(a) val=$&ha fall=1 td=1.4049u targ v(q) val=$&hq fall=1 td=1.4049u
+meas tran tbf trig v(ab) val=$&ha fall=1 td=1.4039u targ v(qb) val=$&hq fall=1 td=1.4039u
+meas tran tbr trig v(ab) val=$&ha rise=1 td=1.4049u targ v(qb) val=$&hq rise=1 td=1.4049u
+meas tran tr1 trig v(a) val=$&ha rise=1 td=1.4039u targ v(q1) val=$&hq rise=1 td=1.4039u
+meas tran tf1 trig v(a) val=$&ha fall=1 td=1.4049u targ v(q1) val=$&hq fall=1 td=1.4049u
+meas tran tbf1 trig v(ab) val=$&ha fall=1 td=1.4039u targ v(qb1) val=$&hq fall=1 td=1.4039u
+meas tran tbr1 trig v(ab) val=$&ha rise=1 td=1.4049u targ v(qb1) val=$&hq rise=1 td=1.4049u
+meas tran tr2 trig v(a) val=$&ha rise=1 td=1.4039u targ v(q2) val=$&hq rise=1 td=1.4039u
+meas tran tf2 trig v(a) val=$&ha fall=1 td=1.4049u targ v(q2) val=$&hq fall=1 td=1.4049u
+meas tran tbf2 trig v(ab) val=$&ha fall=1 td=1.4039u targ v(qb2) val=$&hq fall=1 td=1.4039u
+meas tran tbr2 trig v(ab) val=$&ha rise=1 td=1.4049u targ v(qb2) val=$&hq rise=1 td=1.4049u
+
+* 10 to 90 % rise of a, for the record
+let a10 = 0.2*ha
+let a90 = 1.8*ha
+meas tran ta trig v(a) val=$&a10 rise=1 td=1.4039u targ v(a) val=$&a90 rise=1 td=1.4039u
 
 let tmax = tr
 if tf > tmax
@@ -112,11 +126,12 @@ if tbf > tmax
 end
 
 * STATIC CURRENTS
-* worse of the two states, input low before the burst and input high after it
-meas tran idd_low avg vvdd#branch from=1.25u to=1.29u
-meas tran idd_high avg vvdd#branch from=1.32u to=1.33u
-meas tran imid_low avg vimid#branch from=1.25u to=1.29u
-meas tran imid_high avg vimid#branch from=1.32u to=1.33u
+* worse of the two states: input low after power-up, and input high 270 ns after the last edge,
+* when the slow recovery of the pull-up gates has died down
+meas tran idd_low avg vvdd#branch from=1.38u to=1.4u
+meas tran idd_high avg vvdd#branch from=1.68u to=1.7u
+meas tran imid_low avg vimid#branch from=1.38u to=1.4u
+meas tran imid_high avg vimid#branch from=1.68u to=1.7u
 let idd = -1e6*idd_low
 if -1e6*idd_high > idd
   let idd = -1e6*idd_high
@@ -135,8 +150,13 @@ let skew = 1e12*(tr - tf)
 let skewb = 1e12*(tbr - tbf)
 let dr_a = 1e12*(tr1 - tr)
 let df_a = 1e12*(tf1 - tf)
+let dbr_a = 1e12*(tbr1 - tbr)
+let dbf_a = 1e12*(tbf1 - tbf)
 let dr_ab = 1e12*(tr2 - tr)
 let df_ab = 1e12*(tf2 - tf)
+let dbr_ab = 1e12*(tbr2 - tbr)
+let dbf_ab = 1e12*(tbf2 - tbf)
+let a_rise = 1e12*ta
 echo "tpd_rise_ps = $&tpd_rise"
 echo "tpd_fall_ps = $&tpd_fall"
 echo "tpdb_rise_ps = $&tpdb_rise"
@@ -146,8 +166,13 @@ echo "skew_ps = $&skew"
 echo "skewb_ps = $&skewb"
 echo "dtpd_rise_a_ps = $&dr_a"
 echo "dtpd_fall_a_ps = $&df_a"
+echo "dtpdb_rise_a_ps = $&dbr_a"
+echo "dtpdb_fall_a_ps = $&dbf_a"
 echo "dtpd_rise_ab_ps = $&dr_ab"
 echo "dtpd_fall_ab_ps = $&df_ab"
+echo "dtpdb_rise_ab_ps = $&dbr_ab"
+echo "dtpdb_fall_ab_ps = $&dbf_ab"
+echo "a_rise_ps = $&a_rise"
 echo "powerup_q_v = $&pq"
 echo "powerup_qb_v = $&pqb"
 echo "idd_ua = $&idd"

@@ -19,13 +19,15 @@ ven en 0 dc {en_level*vddh/2*(1+vmid_pct/100)}
 xdut q qb en gn sp cx vmid 0 low_driver
 
 * LOADS
-* one segment's mn1, the high-side shifter, and half of the eight x clamps
-xmn1 0 gn 0 0 sg13_hv_nmos w=96u l=0.45u ng=12
+* one segment's mn1, the high-side shifter, and half of the eight x clamps, with wire estimates
+xmn1 0 gn 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
 xhigh sp gp cy vmid vddh 0 high_shifter
-xclamp x cx vmid vmid sg13_hv_pmos w=96u l=0.4u ng=12
+xclamp x cx vmid vmid sg13_hv_pmos w=640u l=0.4u ng=128
 vx x 0 dc 1
+xwgn gn 0 cparasitic c=20f
+xwcx cx 0 cparasitic c=30f
 
-.tran 2p 4.2n
+.tran 2p 7.5n
 .save v(q) v(gn) v(sp) v(cx) v(gp) v(cy) v(vmid) v(vddh)
 .control
 set num_threads=1
@@ -34,26 +36,26 @@ let half = v(vmid)[0]/2
 let hh = (v(vddh)[0] + v(vmid)[0])/2
 let low10 = 0.1*v(vmid)[0]
 let high90 = 0.9*v(vmid)[0]
-meas tran gn_rise_t when v(gn)=$&half rise=1 from=2.2n
-meas tran gn_fall_t when v(gn)=$&half fall=1 from=2.2n
-meas tran q_rise_t when v(q)=$&half rise=1 from=2.2n
-meas tran q_fall_t when v(q)=$&half fall=1 from=2.2n
-meas tran cx_rise_t when v(cx)=$&half rise=1 from=2.2n
-meas tran cx_fall_t when v(cx)=$&half fall=1 from=2.2n
-meas tran sp_rise_t when v(sp)=$&half rise=1 from=2.2n
-meas tran sp_fall_t when v(sp)=$&half fall=1 from=2.2n
-meas tran gp_rise_t when v(gp)=$&hh rise=1 from=2.2n
-meas tran gp_fall_t when v(gp)=$&hh fall=1 from=2.2n
-meas tran gn_tr trig v(gn) val=$&low10 rise=last targ v(gn) val=$&high90 rise=last
-meas tran gn_tf trig v(gn) val=$&high90 fall=last targ v(gn) val=$&low10 fall=last
+meas tran q_rise_t when v(q)=$&half rise=1 from=4.2n
+meas tran q_fall_t when v(q)=$&half fall=1 from=4.2n
+meas tran gn_fall_t when v(gn)=$&half fall=1 from=$&q_rise_t
+meas tran cx_fall_t when v(cx)=$&half fall=1 from=$&q_rise_t
+meas tran sp_fall_t when v(sp)=$&half fall=1 from=$&q_rise_t
+meas tran gp_fall_t when v(gp)=$&hh fall=1 from=$&q_rise_t
+meas tran gn_rise_t when v(gn)=$&half rise=1 from=$&q_fall_t
+meas tran cx_rise_t when v(cx)=$&half rise=1 from=$&q_fall_t
+meas tran sp_rise_t when v(sp)=$&half rise=1 from=$&q_fall_t
+meas tran gp_rise_t when v(gp)=$&hh rise=1 from=$&q_fall_t
+meas tran gn_tr trig v(gn) val=$&low10 rise=1 from=$&q_fall_t targ v(gn) val=$&high90 rise=1 from=$&q_fall_t
+meas tran gn_tf trig v(gn) val=$&high90 fall=1 from=$&q_rise_t targ v(gn) val=$&low10 fall=1 from=$&q_rise_t
 let gn_on_ps = (gn_rise_t - q_fall_t)*1e12
 let gn_off_ps = (gn_fall_t - q_rise_t)*1e12
 let sp_rise_ps = (sp_rise_t - q_fall_t)*1e12
 let sp_fall_ps = (sp_fall_t - q_rise_t)*1e12
 let dead_fall_ps = (gn_rise_t - gp_rise_t)*1e12
 let dead_rise_ps = (gp_fall_t - gn_fall_t)*1e12
-let cx_lead_ps = (gn_rise_t - cx_rise_t)*1e12
-let cx_lag_ps = (cx_fall_t - gn_fall_t)*1e12
+let cx_rise_skew_ps = (cx_rise_t - gn_rise_t)*1e12
+let cx_fall_skew_ps = (cx_fall_t - gn_fall_t)*1e12
 let gn_rise_ps = gn_tr*1e12
 let gn_fall_ps = gn_tf*1e12
 echo "gn_on_ps = $&gn_on_ps"
@@ -62,8 +64,8 @@ echo "sp_rise_ps = $&sp_rise_ps"
 echo "sp_fall_ps = $&sp_fall_ps"
 echo "dead_fall_ps = $&dead_fall_ps"
 echo "dead_rise_ps = $&dead_rise_ps"
-echo "cx_lead_ps = $&cx_lead_ps"
-echo "cx_lag_ps = $&cx_lag_ps"
+echo "cx_rise_skew_ps = $&cx_rise_skew_ps"
+echo "cx_fall_skew_ps = $&cx_fall_skew_ps"
 echo "gn_rise_ps = $&gn_rise_ps"
 echo "gn_fall_ps = $&gn_fall_ps"
 .endc
