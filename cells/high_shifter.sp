@@ -12,6 +12,8 @@ xkin xk x vmid vss sg13_hv_nmos w=0.6u l=0.45u
 xkip xk x vddh vddh sg13_hv_pmos w=1.2u l=0.4u
 xkfn x xk vmid vss sg13_hv_nmos w=1.5u l=0.45u
 xkfp x xk vddh vddh sg13_hv_pmos w=3u l=0.4u
+xkcn vmid xk vmid vss sg13_hv_nmos w=2u l=2u
+xkcp vddh xk vddh vddh sg13_hv_pmos w=2u l=2u
 
 * START-UP
 xsan st sd vmid vss sg13_hv_nmos w=2u l=0.45u

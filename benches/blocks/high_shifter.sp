@@ -219,12 +219,12 @@ let x_max = vecmax(v(xdut.x) - v(vddh))
 
 * STRESS
 * Drain, gate and source of every hv device of the block, in the order of the cell
-set drains = ( xdut.xk xdut.xk xdut.x xdut.x xdut.st xdut.st xdut.sd xdut.sd xdut.sd xdut.sr xdut.x xdut.pg xdut.pg xdut.ng xdut.ne xdut.nr xdut.ng xdut.ng gp gp gp cy cy )
-set gates = ( xdut.x xdut.x xdut.xk xdut.xk xdut.sd xdut.sd xdut.st xdut.st xdut.x xdut.x xdut.st xdut.x xdut.x xdut.x xdut.sd xdut.x xdut.xd xdut.xd xdut.pg xdut.ng xdut.ng xdut.pg xdut.pg )
-set sources = ( vmid vddh vmid vddh vmid vddh vmid vddh xdut.sr vmid vddh vmid vddh vmid vddh xdut.ne xdut.nr vmid vddh vddh vmid vmid vddh )
+set drains = ( xdut.xk xdut.xk xdut.x xdut.x vmid vddh xdut.st xdut.st xdut.sd xdut.sd xdut.sd xdut.sr xdut.x xdut.pg xdut.pg xdut.ng xdut.ne xdut.nr xdut.ng xdut.ng gp gp gp cy cy )
+set gates = ( xdut.x xdut.x xdut.xk xdut.xk xdut.xk xdut.xk xdut.sd xdut.sd xdut.st xdut.st xdut.x xdut.x xdut.st xdut.x xdut.x xdut.x xdut.sd xdut.x xdut.xd xdut.xd xdut.pg xdut.ng xdut.ng xdut.pg xdut.pg )
+set sources = ( vmid vddh vmid vddh vmid vddh vmid vddh vmid vddh xdut.sr vmid vddh vmid vddh vmid vddh xdut.ne xdut.nr vmid vddh vddh vmid vmid vddh )
 let peak = 0
 let j = 1
-while j <= 23
+while j <= 25
   let vgs = vecmax(abs(v($gates[$&j]) - v($sources[$&j])))
   let vds = vecmax(abs(v($drains[$&j]) - v($sources[$&j])))
   let vgd = vecmax(abs(v($gates[$&j]) - v($drains[$&j])))

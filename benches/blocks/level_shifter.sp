@@ -28,8 +28,8 @@ xpib ab inab vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
 * DEVICE UNDER TEST
 vimid vmid vmid_dut 0
 xdut a ab q qb vmid_dut 0 level_shifter
-xlq ql q 0 vmid loadinv
-xlqb qbl qb 0 vmid loadinv
+xloadq ql q 0 vmid loadinv
+xloadqb qbl qb 0 vmid loadinv
 
 * OTHER EIGHT SHIFTERS
 * Copies 1 and 2 see one input lowered by vt_shift, which acts as a threshold raised by the same
@@ -42,14 +42,14 @@ x2 a ab2 q2 qb2 vmid 0 level_shifter
 vimb a3 a pwl(0 {imbalance} 1.1u {imbalance} 1.12u 0)
 x3 a3 ab q3 qb3 vmid 0 level_shifter
 x4 a ab q4 qb4 vmid 0 level_shifter m=5
-xl1q q1l q1 0 vmid loadinv
-xl1qb qb1l qb1 0 vmid loadinv
-xl2q q2l q2 0 vmid loadinv
-xl2qb qb2l qb2 0 vmid loadinv
-xl3q q3l q3 0 vmid loadinv
-xl3qb qb3l qb3 0 vmid loadinv
-xl4q q4l q4 0 vmid loadinv m=5
-xl4qb qb4l qb4 0 vmid loadinv m=5
+xload1q q1l q1 0 vmid loadinv
+xload1qb qb1l qb1 0 vmid loadinv
+xload2q q2l q2 0 vmid loadinv
+xload2qb qb2l qb2 0 vmid loadinv
+xload3q q3l q3 0 vmid loadinv
+xload3qb qb3l qb3 0 vmid loadinv
+xload4q q4l q4 0 vmid loadinv m=5
+xload4qb qb4l qb4 0 vmid loadinv m=5
 
 * LOW DRIVER FIRST STAGE
 .subckt loadinv out in vss vmid
