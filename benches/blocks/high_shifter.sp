@@ -27,7 +27,7 @@ vdata data 0 pwl(
 
 * SP DRIVER
 * Stand-in for the last sp stage of low_driver, sized for edges of about 100 ps into this
-* block's 0.5 pF. sp is the inverse of the data.
+* block's 0.55 pF. sp is the inverse of the data.
 edata datadrive 0 data 0 {vm}
 rdata datadrive dg 50
 xdrn spd dg 0 0 sg13_hv_nmos w=40u l=0.45u ng=6
@@ -51,7 +51,7 @@ xcyextra cy vmid cap_cmim w=10u l=10u
 .control
 set num_threads=1
 save v(sp) v(gp) v(cy) v(vmid) v(vddh) i(vvddh) i(vsp)
-+ v(xdut.x) v(xdut.xk) v(xdut.st) v(xdut.sd) v(xdut.pg) v(xdut.xd) v(xdut.ng) v(xdut.nr) v(xdut.ne)
++ v(xdut.x) v(xdut.xk) v(xdut.st) v(xdut.sd) v(xdut.sr) v(xdut.pg) v(xdut.xd) v(xdut.ng) v(xdut.nr) v(xdut.ne)
 tran 1p 24.148u 0 20n
 
 * LEVELS

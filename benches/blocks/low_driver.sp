@@ -27,6 +27,10 @@ vx x 0 dc 1
 xwgn gn 0 cparasitic c=20f
 xwcx cx 0 cparasitic c=30f
 
+* The shifter's keeper is bistable and an operating point may settle it either way. Start it
+* high, the state that power-up gives with sp at VMID.
+.ic v(xhigh.x)={vddh}
+
 .tran 2p 7.5n
 .save v(q) v(gn) v(sp) v(cx) v(gp) v(cy) v(vmid) v(vddh)
 .control

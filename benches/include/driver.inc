@@ -20,6 +20,15 @@ rfast fast_src fast 1k
 * DUT
 xdut in run fast out vdd vmid vddh 0 ocostack
 
+* INITIAL STATE
+* Each high-side keeper is bistable and an operating point may settle it either way. Benches that
+* start powered start it high, the state that the power-up ramp gives with every sp at VMID. The
+* hold and power-up benches ramp from zero instead and leave it to the circuit.
+.ic v(xdut.xs0.xhigh.x)={vddh*(1-powerup)} v(xdut.xs1.xhigh.x)={vddh*(1-powerup)}
++ v(xdut.xs2.xhigh.x)={vddh*(1-powerup)} v(xdut.xs3.xhigh.x)={vddh*(1-powerup)}
++ v(xdut.xs4.xhigh.x)={vddh*(1-powerup)} v(xdut.xs5.xhigh.x)={vddh*(1-powerup)}
++ v(xdut.xs6.xhigh.x)={vddh*(1-powerup)} v(xdut.xs7.xhigh.x)={vddh*(1-powerup)}
+
 * LOAD
 * pad, 1 nH with Q = 20 at 500 MHz, GaN gate
 cpad out 0 80f
