@@ -1,9 +1,10 @@
 Ocostack function, pulse-width and phase-modulated stream in the fast range
-.param vmid_pct=0 vdd_delay=0 powerup=0 ramp=1n run=1 run_at=1 fast_at=1 fast=1 cload=4p
+.param vmid_pct=0 vdd_delay=0 ramp=20n run=1 run_at=1 fast_at=1 fast=1 cload=4p
 .include $ROOT/benches/include/driver.inc
 
 * STIMULUS
-* pulses of 30 to 70 % of a 2 ns period, with phase steps of -0.7 to +0.2 ns
+* supplies up in 20 ns, then pulses of 30 to 70 % of a 2 ns period with phase steps of -0.7 to
+* +0.2 ns
 vin in_src 0 pwl(
 + 0 0 1n 0 1.05n {vdd} 2n {vdd}
 + 2.05n 0 3n 0 3.05n {vdd} 4n {vdd}
@@ -16,10 +17,10 @@ vin in_src 0 pwl(
 + 15.65n 0 16.3n 0 16.35n {vdd} 17.7n {vdd}
 + 17.75n 0 18.4n 0 18.45n {vdd} 19n {vdd}
 + 19.05n 0 20n 0 20.05n {vdd} 21n {vdd}
-+ 21.05n 0)
++ 21.05n 0) td=30n
 rin in_src in 50
 
-.tran 5p 22.5n
+.tran 5p 52.5n 0 20p uic
 .save v(in) v(load) v(vdd) v(vddh)
 .control
 set num_threads=1

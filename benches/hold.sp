@@ -1,5 +1,5 @@
 Ocostack power-up and hold in both ranges
-.param vmid_pct=0 vdd_delay=0 powerup=1 ramp=1u in_start=0 run=0 run_at=11.2u fast=0 fast_at=31.6u cload=4p
+.param vmid_pct=0 vdd_delay=0 ramp=1u in_start=0 run=0 run_at=11.2u fast=0 fast_at=31.6u cload=4p
 .include $ROOT/benches/include/driver.inc
 
 * STIMULUS
@@ -17,7 +17,7 @@ rin in_src in 50
 
 * A 20 ns largest step lets the quiet spans go by quickly, and the source breakpoints
 * bring the step back down at every edge.
-.tran 50p 51.72u 0 20n
+.tran 50p 51.72u 0 20n uic
 .save v(in) v(load) v(vddh) i(vvddh)
 + v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4) v(xdut.gn5) v(xdut.gn6) v(xdut.gn7)
 + v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4) v(xdut.gp5) v(xdut.gp6) v(xdut.gp7)

@@ -1,9 +1,9 @@
 Ocostack device stress at 20, 50 and 80 % duty in both ranges
-.param vmid_pct=0 vdd_delay=0 powerup=0 ramp=1n run=1 run_at=1 fast=1 fast_at=12.6n cload=4p
+.param vmid_pct=0 vdd_delay=0 ramp=20n run=1 run_at=1 fast=1 fast_at=42.6n cload=4p
 .include $ROOT/benches/include/driver.inc
 
 * STIMULUS
-* Two periods at each duty in the fast range at 500 MHz, then the range drops while IN is low
+* The supplies come up in 20 ns. Two periods at each duty in the fast range at 500 MHz, then the range drops while IN is low
 * and one period at each duty follows at 250 MHz. The load stays at 4 pF, the heavier ringing.
 vin in_src 0 pwl(
 + 0 0 0.2n 0 0.25n {vdd} 0.6n {vdd} 0.65n 0
@@ -14,10 +14,10 @@ vin in_src 0 pwl(
 + 10.2n 0 10.25n {vdd} 11.8n {vdd} 11.85n 0
 + 14.2n 0 14.25n {vdd} 15n {vdd} 15.05n 0
 + 18.2n 0 18.25n {vdd} 20.2n {vdd} 20.25n 0
-+ 22.2n 0 22.25n {vdd} 25.4n {vdd} 25.45n 0)
++ 22.2n 0 22.25n {vdd} 25.4n {vdd} 25.45n 0) td=30n
 rin in_src in 50
 
-.tran 5p 27n
+.tran 5p 57n 0 20p uic
 .control
 set num_threads=1
 listing e > listing.txt

@@ -3,10 +3,12 @@
 .include $ROOT/cells/ocostack.sp
 
 * SUPPLIES
-* With powerup = 1 all three rise from 0 over ramp, VDD after a further vdd_delay.
-vvdd vdd 0 pwl(0 {vdd*(1-powerup)} {vdd_delay+1p} {vdd*(1-powerup)} {vdd_delay+ramp} {vdd})
-vvddh vddh 0 pwl(0 {vddh*(1-powerup)} {ramp} {vddh})
-vvmid vmid_src 0 pwl(0 {vddh/2*(1+vmid_pct/100)*(1-powerup)} {ramp} {vddh/2*(1+vmid_pct/100)})
+* All three rise from 0 over ramp, VDD after a further vdd_delay. Every bench starts from zero
+* (uic), because the latches and keepers have no defined operating point and the full circuit's
+* operating point does not converge with VMID behind 1 ohm.
+vvdd vdd 0 pwl(0 0 {vdd_delay+1p} 0 {vdd_delay+ramp} {vdd})
+vvddh vddh 0 pwl(0 0 {ramp} {vddh})
+vvmid vmid_src 0 pwl(0 0 {ramp} {vddh/2*(1+vmid_pct/100)})
 rvmid vmid_src vmid 1
 
 * CONTROLS
@@ -19,15 +21,6 @@ rfast fast_src fast 1k
 
 * DUT
 xdut in run fast out vdd vmid vddh 0 ocostack
-
-* INITIAL STATE
-* Each high-side keeper is bistable and an operating point may settle it either way. Benches that
-* start powered start it high, the state that the power-up ramp gives with every sp at VMID. The
-* hold and power-up benches ramp from zero instead and leave it to the circuit.
-.ic v(xdut.xs0.xhigh.x)={vddh*(1-powerup)} v(xdut.xs1.xhigh.x)={vddh*(1-powerup)}
-+ v(xdut.xs2.xhigh.x)={vddh*(1-powerup)} v(xdut.xs3.xhigh.x)={vddh*(1-powerup)}
-+ v(xdut.xs4.xhigh.x)={vddh*(1-powerup)} v(xdut.xs5.xhigh.x)={vddh*(1-powerup)}
-+ v(xdut.xs6.xhigh.x)={vddh*(1-powerup)} v(xdut.xs7.xhigh.x)={vddh*(1-powerup)}
 
 * LOAD
 * pad, 1 nH with Q = 20 at 500 MHz, GaN gate

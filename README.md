@@ -1,0 +1,64 @@
+# Ocostack
+
+Ocostack is a stacked-cascode gate driver for the off-chip GaN switch of a fully digital
+transmitter, on IHP SG13G2. It takes a 1.2 V bit stream and drives a 0 to VDDH swing (4.5 to
+5.5 V) into 4 pF through a 1 nH bond wire. Every hv device carries about half of VDDH: the low
+half of the stack switches between 0 and VMID, the high half between VMID and VDDH, and the
+high-side drive crosses into its domain through a cap_cmim coupling capacitor (a passive
+AC-coupled level shifter with an rhigh divider and a keeper), so no static current flows between
+the halves of the supply. The design is hand-written SPICE on the kit's devices.
+
+```
+            VDD  |  0..VMID                              |  VMID..VDDH
+ IN ──►┐         |                                       |
+ run ─►│ input_  |a,ab  level_   q,qb  low_    gn[i] ────┼──────────────────► output_ ─ drains ─ rppd ─► OUT
+ fast ►│ buffer  |────► shifter ─────► driver  sp[i] ─cap_cmim─► high_shifter ─gp[i]─► stack
+       └──f,fb───┼──► level_shifter ──en──► (slices 2..7)        |  (x, keeper, divider)  ▲ vbn vbp ▲ cx cy
+                 |                                                |              cascode_bias    slices 0, 1
+```
+
+| Block | File | Function |
+|---|---|---|
+| input_buffer | cells/input_buffer.sp | gates IN with run, skew-matched a and ab for nine shifters, f and fb from fast |
+| level_shifter | cells/level_shifter.sp | 0..VDD to 0..VMID, pulsed pull-ups, powers up with q low |
+| low_driver | cells/low_driver.sp | enable gating, gn with a late turn-on, sp, clamp line cx |
+| high_shifter | cells/high_shifter.sp | coupling capacitor, divider, keeper, start-up latch, gp with a late turn-on, cy |
+| cascode_bias | cells/cascode_bias.sp | rppd ladder at 0.52 and 0.48 VDDH with compensated cap_cmim decoupling |
+| output_stack | cells/output_stack.sp | eight segments of mn1, mn2, mp2, mp1 with data-driven clamps, one shared rppd damping resistor |
+| slice, ocostack | cells/slice.sp, cells/ocostack.sp | one slice of the three drivers, and the top with supply decoupling |
+
+## Results
+
+Figures are from `signoff run signoff/ocostack.toml`, schematic netlists with junction areas and
+estimated wire loads. No block is drawn yet, so nothing here is extracted. The table is filled
+from the run's spec/table.md, and a row shown as open is not met.
+
+RESULTS_TABLE
+
+## Use
+
+```
+make tran RANGE=fast CORNER=slow VDDH=4.5 TEMP=-40    # one top-level transient, figures printed
+make mc RANGE=fast VDD=1.08                           # 50 fixed-seed mismatch samples at slow_cold
+make block BENCH=stack_segment CORNER=fast            # one block bench
+make test                                             # the project's tests, then signoff on every configuration
+```
+
+`make test` is the test command and is what `.ci/run` runs. `NETLIST=pex` simulates the
+extracted layout once the blocks are drawn; until then it gives the schematic. `make layout drc
+lvs pex`, `make model-check` and `make datasheet` stop with an error, because those parts are not
+built yet.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| IHP SG13G2 under $PDK_ROOT | devices and corners |
+| signoff | the project's sign-off: runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending |
+| Python 3 with NumPy, pytest | the measurement script (scripts/measure.py) and its tests |
+| GNU make | drives everything |
+
+## CI time
+
+CI_TABLE
