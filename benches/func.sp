@@ -20,7 +20,7 @@ vin in_src 0 pwl(
 + 21.05n 0) td=30n
 rin in_src in 50
 
-.tran 5p 52.5n 0 20p uic
+.tran 5p 54n 0 20p uic
 .save v(in) v(load) v(vdd) v(vddh)
 .control
 set num_threads=1

@@ -62,3 +62,38 @@ belongs to a later part of the project is marked as such, and what it covers sta
      - Taps at 0.52 and 0.48 VDDH with 50 mV of ripple, x and y within 50 mV of VMID, drain
        ringing within 0.1 V.
      - The ``stress`` row and the one-segment stack bench.
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Slow_cold, VDDH 5.5 V, falling edge. Each slice has its own level shifter, and a 10 mV
+       threshold shift moves its delay by tens of ps. An early slice can turn its mn1 on while the
+       other slices' mp1 still hold the joined drains at VDDH, so its mn2 gets no assist. The stress
+       bench has matched slices and the segment bench has one segment.
+     - serious
+     - Not fixed yet. The dead time is to be taken from the last slice's turn-off to the first
+       slice's turn-on at 3 sigma, and peak_v is to be run over fixed-seed mismatch samples at
+       slow_cold and VDDH 5.5 V. The level shifter's delay moves 11 to 13 ps for 10 mV at
+       slow_cold (level_shifter bench).
+     - Open, listed in ``signoff/pending`` as ``stress_mismatch``.
+   * - S2
+     - VMID and VDDH up while VDD is still 0. Both pull-downs of every level shifter are off, each
+       latch settles by mismatch, and a slice that settles high disagrees with its keeper, so x
+       is driven about 0.7 V past VDDH when VDD arrives.
+     - serious
+     - Each level shifter has a pull-down keeper on q alone, so a = ab = 0 gives q = 0 despite
+       20 mV of mismatch against it. The high-side start-up latch holds x high through the ramp.
+     - Rows ``ls_powerup`` and ``ls_powerup_qb`` (VMID ramp with VDD at 0), and ``powerup_stress``
+       (whole driver, VDD 1 us after VMID and VDDH, peak |Vgs|, |Vds|, |Vgd| of every hv device).

@@ -240,19 +240,20 @@ def function_errors(time, vin, vout, vddh, vdd, start, latency):
     outputs = pulses(time, vout, vddh / 2)
     errors = 0
     claimed = set()
-    for number, (rise, fall) in enumerate(inputs):
-        next_rise = inputs[number + 1][0] if number + 1 < len(inputs) else time[-1] - latency
-        mine = [k for k, (r, f) in enumerate(outputs) if rise < r <= rise + latency and r < next_rise + latency]
-        if len(mine) != 1:
+    # Each input pulse takes the earliest output pulse not yet taken that rises within latency
+    # of it, since at short spacing one input's window can reach the next input's output.
+    for rise, fall in inputs:
+        mine = [k for k, (r, f) in enumerate(outputs) if k not in claimed and rise < r <= rise + latency]
+        if not mine:
             errors += 1
             continue
         r, f = outputs[mine[0]]
+        claimed.add(mine[0])
         top = window_extreme(time, vout, r, f, np.max)
         following = outputs[mine[0] + 1][0] if mine[0] + 1 < len(outputs) else time[-1]
         bottom = window_extreme(time, vout, f, following, np.min)
         if top < 0.9 * vddh or bottom > 0.1 * vddh:
             errors += 1
-        claimed.add(mine[0])
     # output pulses that no input pulse explains
     for k, (r, f) in enumerate(outputs):
         if k not in claimed and r >= inputs[0][0]:

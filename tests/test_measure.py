@@ -298,3 +298,13 @@ def test_command_line_missing_vector_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["tran"]) == 1
     assert "not in the raw file" in capsys.readouterr().err
+
+
+def test_function_delay_longer_than_pulse_spacing():
+    t = np.arange(0, 12 * NS, 2 * PS)
+    starts, widths = [1.0, 2.3, 3.6], [0.6, 0.6, 0.6]
+    vin = trapezoid(t, sum([[(s * NS, 50 * PS, True), ((s + w) * NS, 50 * PS, False)]
+                            for s, w in zip(starts, widths)], []), 0, 1.2)
+    vout = trapezoid(t, sum([[((s + 1.4) * NS, 150 * PS, True), ((s + w + 1.4) * NS, 150 * PS, False)]
+                             for s, w in zip(starts, widths)], []), 0, 5.0)
+    assert measure.function_errors(t, vin, vout, 5.0, 1.2, 0, 2 * NS)["errors"] == 0
