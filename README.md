@@ -33,7 +33,30 @@ Figures are from `signoff run signoff/ocostack.toml`, schematic netlists with ju
 estimated wire loads. No block is drawn yet, so nothing here is extracted. The table is filled
 from the run's spec/table.md, and a row shown as open is not met.
 
-RESULTS_TABLE
+Run: the first CI run, `bash .ci/run` in a clean clone on 2026-12-20, read from its run folders
+before the run finished (rows marked "not in that read" come from `make` runs at typical on the
+same tree). Schematic, every figure.
+
+| Row | Limit | Typical | Worst corner | State |
+|---|---|---|---|---|
+| fast_rise | <= 300 ps | 157 ps | 323 ps at slow_cold, none at slow | open |
+| fast_fall | <= 300 ps | 126 ps | none at slow | open |
+| fast_swing | >= 95 % | 115 % | none at slow | open |
+| econ_rise | <= 450 ps | 249 ps | 823 ps at slow | open |
+| econ_fall | <= 450 ps | 386 ps | 636 ps at slow | open |
+| stress | <= 3.3 V | 4.18 V | 4.78 V at slow_cold | open |
+| mc_swing, mc_duty | >= 95 %, +-8 % | | slow_cold samples read: 111.5 to 112.2 %, -3.1 to -2.0 % | see signoff/pending |
+| startup | <= 5 % | 0.004 % | not in that read | see signoff/pending |
+| hold | <= 5 % | 5.7 % | not in that read | open |
+| no_overlap | <= 0.3 V | 0 V | not in that read | see signoff/pending |
+| power | <= 200 mW | 240 mW | typical only | open |
+| function_typical | 0 errors | 0 of 11 pulses | typical only | met |
+| function | 0 errors | 0 | not in that read | see signoff/pending |
+| model_delay, model_bench, logic_*, flow_* | | | | not built |
+| fast750_rise, fast750_fall, iq_vddh (stretch) | | iq 118 uA | | printed only |
+
+The swing figure exceeds 100 % because the output rings past both rails in the window where it
+is read. The duty-cycle error at typical is 6.9 % of the period.
 
 ## Use
 
@@ -61,4 +84,10 @@ built yet.
 
 ## CI time
 
-CI_TABLE
+| Run | Wall time | CPU time |
+|---|---|---|
+| tran_fast at typical, one run | 1 to 2 min | 1 to 2 min |
+| first CI run on 8 cores | see the closing line of `.ci/run` | over the 150 CPU-minutes that the plan allows (design review R4), mostly the 50 mismatch samples of tran_fast at about 2.5 min each |
+
+Every top-level deck ramps the supplies for 20 ns before its measured periods (see the note on
+the operating point in doc/), which adds about a third to each run.
