@@ -45,13 +45,13 @@ same tree). Schematic, every figure.
 | econ_rise | <= 450 ps | 249 ps | 823 ps at slow | open |
 | econ_fall | <= 450 ps | 386 ps | 636 ps at slow | open |
 | stress | <= 3.3 V | 4.18 V | 4.78 V at slow_cold | open |
-| mc_swing, mc_duty | >= 95 %, +-8 % | | slow_cold samples read: 111.5 to 112.2 %, -3.1 to -2.0 % | see signoff/pending |
-| startup | <= 5 % | 0.004 % | not in that read | see signoff/pending |
-| hold | <= 5 % | 5.7 % | not in that read | open |
-| no_overlap | <= 0.3 V | 0 V | not in that read | see signoff/pending |
+| mc_swing, mc_duty | >= 95 %, +-8 % | | 50 samples at slow_cold: 110.7 % least swing, -3.5 to +0.2 % duty | met |
+| startup | <= 5 % | 0.004 % | 0.006 % at slow (other corners not in that read) | met where read |
+| hold | <= 5 % | 5.7 % | 5.3 % at slow (other corners not in that read) | open |
+| no_overlap | <= 0.3 V | 0 V | 0 V at slow (other corners not in that read) | met where read |
 | power | <= 200 mW | 240 mW | typical only | open |
 | function_typical | 0 errors | 0 of 11 pulses | typical only | met |
-| function | 0 errors | 0 | not in that read | see signoff/pending |
+| function | 0 errors | 0 | fails at slow, where the high side stops switching | open |
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 | fast750_rise, fast750_fall, iq_vddh (stretch) | | iq 118 uA | | printed only |
 
