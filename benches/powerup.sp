@@ -6,6 +6,7 @@ vin in_src 0 pwl(0 0 {vdd_delay+1p} 0 {vdd_delay+ramp} {vdd*in_start})
 rin in_src in 50
 .include $ROOT/benches/include/driver.inc
 
+.save nointernals
 .tran 1n 4u 0 20n uic
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
 Ocostack fast range, 750 MHz into 4 pF
-.param vmid_pct=0 vdd_delay=0 ramp=20n run=1 run_at=1 fast_at=1 fast=1 freq=750e6 cload=4p start=30n
+.param vmid_pct=0 vdd_delay=0 ramp=10n run=1 run_at=1 fast_at=1 fast=1 freq=750e6 cload=4p settle=23.8333n
 .include $ROOT/benches/include/periodic.inc
 .end

@@ -232,33 +232,83 @@ def pulses(time, value, level, start=None):
     return found
 
 
-def function_errors(time, vin, vout, vddh, vdd, start, latency):
-    """Input pulses that do not come out as exactly one full-swing output pulse within latency."""
-    inputs = pulses(time, vin, vdd / 2, start)
-    if not inputs:
-        raise MeasureError("no input pulse in the measured window")
+def match_pulses(time, vin, vout, vddh, vdd, latency):
+    """Each input pulse as (rise, fall, output rise or None), and the output pulses that no input explains.
+
+    An input pulse takes the earliest output pulse not yet taken that rises within latency of it, since at
+    short spacing one input's window can reach the next input's output. It counts only if that output pulse
+    reaches 90 % of VDDH and then falls below 10 % before the next one. An input pulse that ends less than
+    latency before the end of the run is left out, since its output need not be complete.
+    """
+    every = pulses(time, vin, vdd / 2)
+    inputs = [p for p in every if p[1] + latency <= time[-1]]
+    late = every[len(inputs)][0] if len(inputs) < len(every) else time[-1]
     outputs = pulses(time, vout, vddh / 2)
-    errors = 0
+    matches = []
     claimed = set()
-    # Each input pulse takes the earliest output pulse not yet taken that rises within latency
-    # of it, since at short spacing one input's window can reach the next input's output.
     for rise, fall in inputs:
         mine = [k for k, (r, f) in enumerate(outputs) if k not in claimed and rise < r <= rise + latency]
         if not mine:
-            errors += 1
+            matches.append((rise, fall, None))
             continue
-        r, f = outputs[mine[0]]
-        claimed.add(mine[0])
+        k = mine[0]
+        claimed.add(k)
+        r, f = outputs[k]
         top = window_extreme(time, vout, r, f, np.max)
-        following = outputs[mine[0] + 1][0] if mine[0] + 1 < len(outputs) else time[-1]
+        following = outputs[k + 1][0] if k + 1 < len(outputs) else time[-1]
         bottom = window_extreme(time, vout, f, following, np.min)
-        if top < 0.9 * vddh or bottom > 0.1 * vddh:
-            errors += 1
-    # output pulses that no input pulse explains
-    for k, (r, f) in enumerate(outputs):
-        if k not in claimed and r >= inputs[0][0]:
-            errors += 1
-    return {"errors": errors, "pulses": len(inputs)}
+        matches.append((rise, fall, r if top >= 0.9 * vddh and bottom <= 0.1 * vddh else None))
+    spare = [r for k, (r, f) in enumerate(outputs) if k not in claimed and r <= late]
+    return matches, spare
+
+
+def function_errors(time, vin, vout, vddh, vdd, start, latency):
+    """Input pulses after start that do not come out as exactly one full-swing output pulse within latency."""
+    matches, spare = match_pulses(time, vin, vout, vddh, vdd, latency)
+    mine = [m for m in matches if m[0] >= start]
+    if not mine:
+        raise MeasureError("no input pulse in the measured window")
+    errors = sum(1 for _, _, out in mine if out is None)
+    errors += sum(1 for r in spare if r >= mine[0][0])
+    return {"errors": errors, "pulses": len(mine)}
+
+
+def first_correct_edge(matches, spare):
+    """Output rise of the first input pulse from which every later pulse is reproduced with no stray pulse."""
+    if not matches:
+        raise MeasureError("no input pulse in the run")
+    good = len(matches)
+    while good > 0 and matches[good - 1][2] is not None:
+        good -= 1
+    following = [out for _, _, out in matches[good:]]
+    if not following:
+        raise MeasureError(f"the last input pulse, at {matches[-1][0]:.4e} s, is not reproduced at the output")
+    if spare:
+        following = [out for out in following if out > max(spare)]
+        if not following:
+            raise MeasureError(f"a stray output pulse at {max(spare):.4e} s follows the last reproduced pulse")
+    return following[0], len(matches) - len(following)
+
+
+# SUPPLY LEVELS
+
+def settled_level(time, value, start, stop, name):
+    """Mean of a supply over the measured window, which must hold it within 1 %."""
+    level = window_mean(time, value, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if level <= 0 or np.max(np.abs(value[inside] - level)) > 0.01 * level:
+        raise MeasureError(f"{name} is not settled between {start:.3e} and {stop:.3e} s")
+    return level
+
+
+def settle_time(time, supplies):
+    """When the last supply comes within 1 % of its settled level for good. supplies: [(value, level)]."""
+    last = time[0]
+    for value, level in supplies:
+        away = np.nonzero(np.abs(value - level) > 0.01 * level)[0]
+        if len(away):
+            last = max(last, time[min(away[-1] + 1, len(time) - 1)])
+    return last
 
 
 # DEVICE STRESS
@@ -281,15 +331,16 @@ def hv_devices(listing):
 
 
 def stress(raw, devices):
-    """The largest |Vgs|, |Vds| or |Vgd| of any device over the run, with the device and the pair."""
+    """The largest |Vgs|, |Vds| or |Vgd| of any device over the run, with the device, the pair and the time."""
     if not devices:
         raise MeasureError("the listing names no hv device")
-    worst = (-1.0, "", "")
+    time = vector(raw, "time")
+    worst = (-1.0, "", "", 0.0)
     cache = {}
 
     def node(name):
         if name in ("0", "gnd"):
-            return 0.0
+            return np.zeros_like(time)
         if name not in cache:
             cache[name] = vector(raw, name)
         return cache[name]
@@ -297,10 +348,11 @@ def stress(raw, devices):
     for name, drain, gate, source in devices:
         d, g, s = node(drain), node(gate), node(source)
         for pair, difference in (("gs", g - s), ("ds", d - s), ("gd", g - d)):
-            peak = float(np.max(np.abs(difference)))
+            index = int(np.argmax(np.abs(difference)))
+            peak = float(abs(difference[index]))
             if peak > worst[0]:
-                worst = (peak, name, pair)
-    return {"peak_v": worst[0], "device": worst[1], "pair": worst[2]}
+                worst = (peak, name, pair, float(time[index]))
+    return {"peak_v": worst[0], "peak_time_ns": worst[3] * 1e9, "device": worst[1], "pair": worst[2]}
 
 
 # HOLD FIGURES
@@ -353,6 +405,13 @@ def read_windows(path):
     return windows
 
 
+def read_listing(path):
+    try:
+        return open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the listing {path}: {error}")
+
+
 # COMMAND LINE
 
 def emit(figures):
@@ -369,43 +428,63 @@ def main(argv=None):
     parser.add_argument("--raw", default="tran.raw")
     parser.add_argument("--listing", default="listing.txt")
     parser.add_argument("--settle", type=float, default=4e-9, help="seconds before the measured window")
-    parser.add_argument("--latency", type=float, default=1.5e-9, help="longest input-to-output delay (func)")
+    parser.add_argument("--latency", type=float, default=3e-9, help="longest input-to-output delay")
     parser.add_argument("--windows", default="windows.txt", help="hold windows, one 'kind start stop rail' a line")
+    parser.add_argument("--held", action="store_true", help="stress: the input is held, so no pulse is looked for")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = lambda name: name if os.path.isabs(name) else os.path.join(folder, name)
     try:
         raw = read_raw(path(args.raw))
         time = vector(raw, "time")
-        if args.kind == "stress":
-            listing = open(path(args.listing)).read() if os.path.exists(path(args.listing)) else None
-            if listing is None:
-                raise MeasureError(f"no listing at {path(args.listing)}")
-            emit(stress(raw, hv_devices(listing)))
-            return 0
-        vddh = float(np.mean(vector(raw, "vddh")))
         vout = vector(raw, "load")
         if args.kind == "hold":
             windows = read_windows(args.windows)
+            if not windows:
+                raise MeasureError(f"no windows in {args.windows}")
+            vddh = settled_level(time, vector(raw, "vddh"), min(w[1] for w in windows), time[-1], "VDDH")
             rails = [(kind, start, stop, rail * vddh) for kind, start, stop, rail in windows if kind != "iq"]
             iq = [(start, stop) for kind, start, stop, _ in windows if kind == "iq"]
             gates = {k: (vector(raw, f"xdut.gn{k}"), vector(raw, f"xdut.gp{k}")) for k in range(8)}
             emit(hold(time, vout, vddh, rails, gates, iq, vector(raw, "i(vvddh)")))
             return 0
-        vin = vector(raw, "in")
-        vdd = float(np.mean(vector(raw, "vdd")))
-        if args.kind == "func":
-            emit(function_errors(time, vin, vout, vddh, vdd, args.settle, args.latency))
+
+        if args.kind == "stress" and args.held:
+            emit(stress(raw, hv_devices(read_listing(path(args.listing)))))
             return 0
-        figures = edges(time, vin, vout, vddh, vdd, args.settle)
+
+        # Levels come from the supplies over the measured window, after their ramp.
+        start, stop = args.settle, time[-1]
+        vddh = settled_level(time, vector(raw, "vddh"), start, stop, "VDDH")
+        vdd = settled_level(time, vector(raw, "vdd"), start, stop, "VDD")
+        vin = vector(raw, "in")
+        matches, spare = match_pulses(time, vin, vout, vddh, vdd, args.latency)
+        ready, missed = first_correct_edge(matches, spare)
+        if args.kind == "stress":
+            if missed:
+                raise MeasureError(f"{missed} input pulses before {ready:.4e} s are not reproduced, "
+                                   "so the stress of their edges is not in the run")
+            emit(stress(raw, hv_devices(read_listing(path(args.listing)))))
+            return 0
+
+        # The driver must have started before the measured window.
+        settled = settle_time(time, [(vector(raw, "vddh"), vddh), (vector(raw, "vdd"), vdd)])
+        if ready > start:
+            raise MeasureError(f"the first correct output edge comes at {ready:.4e} s, "
+                               f"after the measured window starts at {start:.4e} s")
+        figures = {"startup_ns": (ready - settled) * 1e9}
+        if args.kind == "func":
+            figures.update(function_errors(time, vin, vout, vddh, vdd, start, args.latency))
+            emit(figures)
+            return 0
+        figures.update(edges(time, vin, vout, vddh, vdd, start))
         supplies = {"vdd": (vector(raw, "vdd"), vector(raw, "i(vvdd)")),
                     "vmid": (vector(raw, "vmid_src"), vector(raw, "i(vvmid)")),
                     "vddh": (vector(raw, "vddh"), vector(raw, "i(vvddh)"))}
-        periods = int((time[-1] - args.settle) / (figures["period_ps"] * 1e-12) + 1e-3)
+        periods = int((stop - start) / (figures["period_ps"] * 1e-12) + 1e-3)
         if periods < 1:
             raise MeasureError("the measured window is shorter than one period")
-        stop = args.settle + periods * figures["period_ps"] * 1e-12
-        figures.update(power(time, supplies, args.settle, stop))
+        figures.update(power(time, supplies, start, start + periods * figures["period_ps"] * 1e-12))
         emit(figures)
         return 0
     except MeasureError as error:

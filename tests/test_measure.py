@@ -308,3 +308,98 @@ def test_function_delay_longer_than_pulse_spacing():
     vout = trapezoid(t, sum([[((s + 1.4) * NS, 150 * PS, True), ((s + w + 1.4) * NS, 150 * PS, False)]
                              for s, w in zip(starts, widths)], []), 0, 5.0)
     assert measure.function_errors(t, vin, vout, 5.0, 1.2, 0, 2 * NS)["errors"] == 0
+
+
+# SUPPLY RAMP AND START-UP, THROUGH THE COMMAND LINE
+
+RUN = np.arange(0, 34 * NS, 2 * PS)
+
+
+def ramped_run(path, first_good=0, vddh=5.0, vdd=1.2, stray=None):
+    """Supplies ramp from 0 over 10 ns, IN pulses at 500 MHz from 10.5 ns, the output follows 1.5 ns later
+    with 200 ps rise and 100 ps fall from pulse first_good on, and stays low before it."""
+    ramp = np.clip(RUN / (10 * NS), 0, 1)
+    starts = [10.5 * NS + k * 2 * NS for k in range(11)]
+    vin = trapezoid(RUN, sum([[(s, 50 * PS, True), (s + 1 * NS, 50 * PS, False)] for s in starts], []), 0, vdd)
+    out = []
+    for k, s in enumerate(starts):
+        if k >= first_good:
+            out += [(s + 1.5 * NS - 125 * PS, 250 * PS, True), (s + 2.5 * NS - 62.5 * PS, 125 * PS, False)]
+    if stray is not None:
+        out += [(stray, 100 * PS, True), (stray + 0.5 * NS, 100 * PS, False)]
+    vout = trapezoid(RUN, sorted(out), 0, vddh)
+    ones = np.ones_like(RUN)
+    write_raw(path, {"time": RUN, "v(in)": vin, "v(load)": vout, "v(vdd)": vdd * ramp,
+                     "v(vddh)": vddh * ramp, "v(vmid_src)": vddh / 2 * ramp, "i(vvdd)": -0.001 * ones,
+                     "i(vvddh)": -0.02 * ones, "i(vvmid)": 0.002 * ones})
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_levels_come_from_the_settled_supplies(tmp_path, capsys, monkeypatch):
+    # Averaged over the whole run, ramp included, VDDH reads 4.26 V, which gives a rise of 171 ps and a
+    # swing of 117 %.
+    ramped_run(tmp_path / "tran.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "24.5e-9"]) == 0
+    figures = printed(capsys)
+    assert figures["rise_ps"] == pytest.approx(200, rel=0.02)
+    assert figures["fall_ps"] == pytest.approx(100, rel=0.02)
+    assert figures["swing_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_window_on_the_ramp_fails(tmp_path, capsys, monkeypatch):
+    ramped_run(tmp_path / "tran.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "8e-9"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_startup_time_from_the_first_correct_edge(tmp_path, capsys, monkeypatch):
+    # Pulses 0 to 2 are lost. Pulse 3 starts at 16.5 ns and comes out at 18 ns, 8.1 ns after the
+    # supplies come within 1 % of their level at 9.9 ns.
+    ramped_run(tmp_path / "tran.raw", first_good=3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "24.5e-9"]) == 0
+    assert printed(capsys)["startup_ns"] == pytest.approx(8.1, abs=0.05)
+
+
+def test_window_before_startup_fails(tmp_path, capsys, monkeypatch):
+    ramped_run(tmp_path / "tran.raw", first_good=6)     # first correct edge at 24 ns
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "22.5e-9"]) == 1
+    assert "first correct output edge" in capsys.readouterr().err
+
+
+def test_stray_pulse_moves_the_start(tmp_path, capsys, monkeypatch):
+    # A stray output pulse at 21.2 ns is taken for the output of the pulse that starts at 20.5 ns, so
+    # that pulse's own output at 22 ns is left over, and the driver is trusted from the next one, out
+    # at 24 ns.
+    ramped_run(tmp_path / "tran.raw", first_good=0, stray=21.2 * NS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "24.5e-9"]) == 0
+    assert printed(capsys)["startup_ns"] == pytest.approx(14.1, abs=0.05)
+
+
+def test_stress_fails_when_pulses_are_lost(tmp_path, capsys, monkeypatch):
+    ramped_run(tmp_path / "tran.raw", first_good=2)
+    (tmp_path / "listing.txt").write_text(
+        "   1 : n.x1.nsg13_hv_nmos load in 0 0 x1:sg13g2_hv_nmos_psp w= 1e-06\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stress", "--settle", "10.5e-9"]) == 1
+    assert "not reproduced" in capsys.readouterr().err
+    ramped_run(tmp_path / "tran.raw", first_good=0)
+    assert measure.main(["stress", "--settle", "10.5e-9"]) == 0
+    figures = printed(capsys)
+    assert figures["peak_v"] == pytest.approx(5.0)
+    assert 11.9 <= figures["peak_time_ns"] <= 31
+
+
+def test_last_pulse_lost_fails():
+    t, vin, vout = func_waves(drop=3)
+    matches, spare = measure.match_pulses(t, vin, vout, 5.0, 1.2, 1.5 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.first_correct_edge(matches, spare)
