@@ -1,62 +1,67 @@
 .subckt low_driver q qb en gn sp cx vmid vss
 
-* MATCHING DELAY
-* stands for the coupling capacitor and the first high-side stage, so gn and gp turn off together
-xdn1 d1 qb vss vss sg13_hv_nmos w=2u l=0.45u
-xdp1 d1 qb vmid vmid sg13_hv_pmos w=5u l=0.4u
-xdn2 qb1 d1 vss vss sg13_hv_nmos w=3u l=0.45u
-xdp2 qb1 d1 vmid vmid sg13_hv_pmos w=7.5u l=0.4u
-
-* DEAD TIME
-* gn and cx rise only once the delayed copy qbd has risen too, which delays mn1's turn-on
-xen1 e1 qb1 vss vss sg13_hv_nmos w=3u l=0.45u
-xep1 e1 qb1 vmid vmid sg13_hv_pmos w=7.5u l=0.4u
-xen2 qbd e1 vss vss sg13_hv_nmos w=4u l=0.45u
-xep2 qbd e1 vmid vmid sg13_hv_pmos w=10u l=0.4u
-
-* GN GATE
-xgn1 nb qb1 g12 vss sg13_hv_nmos w=4u l=0.45u
-xgn2 g12 qbd g23 vss sg13_hv_nmos w=4u l=0.45u
-xgn3 g23 en vss vss sg13_hv_nmos w=4u l=0.45u
-xgp1 nb qb1 vmid vmid sg13_hv_pmos w=3u l=0.4u
-xgp2 nb qbd vmid vmid sg13_hv_pmos w=3u l=0.4u
-xgp3 nb en vmid vmid sg13_hv_pmos w=3u l=0.4u
-
-* GN CHAIN
-* The last PMOS is kept narrow, so mn1 turns on over about 200 ps and off in about 100 ps.
-xan1 n1 nb vss vss sg13_hv_nmos w=2u l=0.45u
-xap1 n1 nb vmid vmid sg13_hv_pmos w=5u l=0.4u
-xan2 n2 n1 vss vss sg13_hv_nmos w=6u l=0.45u
-xap2 n2 n1 vmid vmid sg13_hv_pmos w=15u l=0.4u ng=2
-xan3 gn n2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-xap3 gn n2 vmid vmid sg13_hv_pmos w=24u l=0.4u ng=4
-
-* CLAMP LINE
-* cx is gn without the enable, so a parked segment's x clamp still follows the data. It drives
-* half of the eight x clamps (about 1.2 pF) in slices 0 and 1 and nothing in the others.
-xcn1 cb qb1 c12 vss sg13_hv_nmos w=6u l=0.45u
-xcn2 c12 qbd vss vss sg13_hv_nmos w=6u l=0.45u
-xcp1 cb qb1 vmid vmid sg13_hv_pmos w=6u l=0.4u
-xcp2 cb qbd vmid vmid sg13_hv_pmos w=6u l=0.4u
-xcn3 c1 cb vss vss sg13_hv_nmos w=8u l=0.45u
-xcp3 c1 cb vmid vmid sg13_hv_pmos w=20u l=0.4u ng=2
-xcn4 c2 c1 vss vss sg13_hv_nmos w=24u l=0.45u ng=2
-xcp4 c2 c1 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=4
-xcn5 cx c2 vss vss sg13_hv_nmos w=48u l=0.45u ng=8
-xcp5 cx c2 vmid vmid sg13_hv_pmos w=100u l=0.4u ng=16
+* Lengths are the layout minimum (Gat.a3, Gat.a4). Every device sees at most VMID, 2.83 V.
 
 * SP GATE
 * sp = NAND(q, en), so a parked segment holds sp at VMID and its gp high
-xsn1 sb q s12 vss sg13_hv_nmos w=4u l=0.45u
-xsn2 s12 en vss vss sg13_hv_nmos w=4u l=0.45u
-xsp1 sb q vmid vmid sg13_hv_pmos w=5u l=0.4u
-xsp2 sb en vmid vmid sg13_hv_pmos w=5u l=0.4u
+xsn1 sb q s12 vss sg13_hv_nmos w=8u l=0.45u ng=2
+xsn2 s12 en vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xsp1 sb q vmid vmid sg13_hv_pmos w=10u l=0.4u ng=2
+xsp2 sb en vmid vmid sg13_hv_pmos w=10u l=0.4u ng=2
 
 * SP CHAIN
 * The coupling capacitor in series with x's gates puts about 0.55 pF on sp, so the last stage is
-* as strong as the gn driver and sp edges stay near 100 ps.
-xbn1 s1 sb vss vss sg13_hv_nmos w=10u l=0.45u ng=2
-xbp1 s1 sb vmid vmid sg13_hv_pmos w=25u l=0.4u ng=4
+* wide and sp edges stay near 100 ps.
+xbn1 s1 sb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xbp1 s1 sb vmid vmid sg13_hv_pmos w=50u l=0.4u ng=10
 xbn2 sp s1 vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 xbp2 sp s1 vmid vmid sg13_hv_pmos w=100u l=0.4u ng=16
+
+* TURN-ON DELAY
+* gn and cx take their timing from sb, which reaches gp through four stages (s1, sp, then pg and
+* the gp driver behind the coupling capacitor) and gn through four of equal drive here, so both
+* halves turn off together. The turn-on waits for sd, sb through an rppd and cap_cmim RC, while
+* the turn-off follows sb at once.
+xrd sb sd vss rppd w=0.5u l=4u                                ; 2.2 kohm
+xcd sd vss cap_cmim w=3.2u l=3.2u                             ; 15 fF
+
+* PULL-UP ENABLE
+* ub = NAND(sb, sd, en), low only once sb has stayed high through the RC delay. A pulse shorter
+* than that never turns mn1 on.
+xun1 ub sb u12 vss sg13_hv_nmos w=24u l=0.45u ng=4
+xun2 u12 sd u23 vss sg13_hv_nmos w=24u l=0.45u ng=4
+xun3 u23 en vss vss sg13_hv_nmos w=24u l=0.45u ng=4
+xup1 ub sb vmid vmid sg13_hv_pmos w=12u l=0.4u ng=2
+xup2 ub sd vmid vmid sg13_hv_pmos w=12u l=0.4u ng=2
+xup3 ub en vmid vmid sg13_hv_pmos w=12u l=0.4u ng=2
+xubn1 u1 ub vss vss sg13_hv_nmos w=24u l=0.45u ng=4
+xubp1 u1 ub vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
+xnun nu u1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
+xnup nu u1 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
+xcun ucx u1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
+xcup ucx u1 vmid vmid sg13_hv_pmos w=80u l=0.4u ng=16
+
+* PULL-DOWN ENABLE
+* nd and dcx are s1 buffered twice, three stages to gn as s1 has three to gp (sp, pg and the gp
+* driver). A parked slice keeps s1 low, so there xgh alone holds gn low.
+xe1n e1 s1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
+xe1p e1 s1 vmid vmid sg13_hv_pmos w=75u l=0.4u ng=15
+xndn nd e1 vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+xndp nd e1 vmid vmid sg13_hv_pmos w=30u l=0.4u ng=4
+xdcn dcx e1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
+xdcp dcx e1 vmid vmid sg13_hv_pmos w=150u l=0.4u ng=30
+
+* GN DRIVER
+* The pull-up charges gn through rppd, so gn steps to near mn1's threshold and then ramps. xgh
+* holds gn low through the dead time, while neither xgu nor xgd conducts, and in a parked slice.
+xgu gr nu vmid vmid sg13_hv_pmos w=120u l=0.4u ng=16
+xgr gr gn vss rppd w=4u l=4.4u                                ; 290 ohm, 30-90 % ramp near 170 ps
+xgd gn nd vss vss sg13_hv_nmos w=30u l=0.45u ng=6
+xgh gn nu vss vss sg13_hv_nmos w=4u l=0.45u
+
+* CLAMP LINE
+* cx switches with gn from the same enables, on drivers of its own. It drives half of the eight x
+* clamps (about 1.2 pF) in slices 0 and 1 and nothing in the others.
+xcxu cx ucx vmid vmid sg13_hv_pmos w=200u l=0.4u ng=40
+xcxd cx dcx vss vss sg13_hv_nmos w=300u l=0.45u ng=60
 .ends low_driver
