@@ -97,3 +97,100 @@ A second reading of the plan, again without simulation, found two more cases.
        20 mV of mismatch against it. The high-side start-up latch holds x high through the ramp.
      - Rows ``ls_powerup`` and ``ls_powerup_qb`` (VMID ramp with VDD at 0), and ``powerup_stress``
        (whole driver, VDD 1 us after VMID and VDDH, peak |Vgs|, |Vds|, |Vgd| of every hv device).
+
+Review of the first build and the revised plan
+----------------------------------------------
+
+The first transistor build was read from a clean-clone CI run, its run folders and its netlists,
+and the revised plan was read against the built cells and measured figures. Both were done by
+reading, without new simulation. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Every top-level figure. ``scripts/measure.py`` took VDDH as the mean of the whole run, 20 ns
+       ramp from 0 V included (4.14 V for 5.0 V at typical), so thresholds, swing and rails were
+       wrong: swing read 115 %, the economy rise 249 ps instead of 545 ps, and the hold row failed
+       on a deviation of 0.000 V.
+     - serious
+     - Levels come from the supplies over the measured window, which must hold them within 1 %,
+       or the run fails.
+     - Tests with supplies that ramp from zero before the window, through the command line that
+       the benches use (the old code reads 171 ps and 117 % where the answer is 200 ps and
+       100 %), and a test that a window on the ramp fails.
+   * - B2
+     - Slow corner, tran_fast and func. The high-side start-up latch released 30 to 50 ns into the
+       run, after measuring began at 34 ns, so the high side looked dead.
+     - serious
+     - Start-up is to be bounded by design to 10 ns after the supplies settle. Every top-level
+       deck matches input pulses to output pulses, prints the start-up time (supplies settled to
+       the first correct output edge) and fails when the driver has not started before its
+       measured window. The stress decks fail when any stimulus pulse is not reproduced.
+     - Tests of a late start, a stray pulse and a window before the start. The row
+       ``startup_time`` on tran_fast at every corner.
+   * - B3
+     - Stress at typical, 20 % pulse, 5.5 V. gp's turn-off led gn's turn-on by about 50 ps, cy had
+       not reached the y clamp's threshold when mn1 turned on, and mn2 carried 4.1 V (4.78 V at
+       slow_cold). The cy driver was sized for 0.25 pF against the 1.1 to 1.45 pF of half the
+       y clamps, and its bench loaded it with 0.25 pF.
+     - serious
+     - Each edge turns off one half with its clamp, lets the clamp move the drains, then turns the
+       other half on with a step to threshold and an rppd-limited ramp. The turn-on delay comes
+       from an rppd and cap_cmim RC on each side, counted from a node that both halves reach
+       through the same number of stages. Block benches load their block as the driver does.
+     - The slice bench rows (dead time, ramp, clamp lead, edge and stress at 20 % and 80 % duty,
+       every corner), the ``stress`` row and ``stress_mismatch``.
+   * - B4
+     - The stress deck saved every vector, 275 MB a run and ten runs a pass, over nine tenths of
+       them internal nodes of the device models.
+     - moderate
+     - The stress decks keep circuit nodes only (``.save nointernals``), and the figure names the
+       time of the peak.
+     - The ``stress``, ``stress_mc`` and ``powerup`` benches.
+   * - R7
+     - Fast range at slow, 4.5 V. A 0.6 V assist is over 10 % of VDDH, so the load passes its 90 %
+       point inside the dead time, and a turn-on ramp that is 150 ps at fast grows to about
+       390 ps at slow with inverter strength. The edge reaches about 430 ps.
+     - serious
+     - The ramp comes from an rppd resistor in series with a wide switch, so it stays near
+       150 to 190 ps (30 to 90 % of the gate swing) at every corner, and the dead time from an RC.
+     - The slice bench's ramp and edge rows at slow and slow_cold, and ``fast_rise``.
+   * - R8
+     - Economy range, output high, 5.5 V. With x at VMID, a parked mn2 stays off only below
+       3.97 V of gate, but the first window for the parked gates ran to the drains plus a
+       threshold, so six parked mn2 could conduct into VMID.
+     - serious
+     - The window is drains - 3.3 V to min(drains, x) + Vth, and a gate at half the drain voltage
+       fits it. See the economy notes for what was tried.
+     - The economy stack bench and ``hold`` in the economy range.
+   * - R9
+     - The 50 yield samples at slow_cold. A start-up wait of 50 to 150 ns makes each sample cost
+       1.4 to 3.7 typical decks, and a release set by a ratio of sub-um2 devices fails some
+       samples on start-up alone.
+     - moderate
+     - Start-up bounded by design at every corner and 3 sigma, decks of 10 ns ramp and 11 ns
+       wait, and decks timed at slow_cold.
+     - ``startup_time`` and the CI time table in the README.
+   * - R10
+     - Budgets. The stack drains carry about 2.4 pF, not 1.6 pF (the cascodes' overlap alone is
+       1.84 pF), which adds about 20 mW and puts a floor near 540 ps under the economy edge at
+       slow.
+     - moderate
+     - Budgets recounted, and drain capacitance per unit of drive is the economy range's figure
+       to improve.
+     - ``power``, ``econ_rise`` and ``econ_fall``.
+   * - R11
+     - Mismatch. Two slices with their own segments give each clamp driver a quarter to a half of
+       its load, and one sampled pair sees about 1.1 sigma of skew where the worst of eight
+       slices sees about 2.9 sigma.
+     - moderate
+     - Stress over fixed-seed mismatch samples of the whole driver with a short stimulus.
+     - ``stress_mismatch`` (12 samples at each VMID error, slow_cold, 5.5 V). This also covers
+       case S1 above.
