@@ -2,6 +2,7 @@ stack_econ block bench
 .param dead=100p duty=50
 .param ton=150p toff=100p tclamp=100p
 .param rdrive=100 rclamp=75
+.param tap_n=0.55 tap_p=0.45
 .param period=4n tfirst=0.3n
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
 .param ton_ramp={ton/0.8} toff_ramp={toff/0.8} clamp_ramp={tclamp/0.8}
@@ -13,6 +14,8 @@ stack_econ block bench
 .csparam tfirst={tfirst}
 .csparam thigh={thigh}
 .csparam dead={dead}
+.csparam tap_n={tap_n}
+.csparam tap_p={tap_p}
 
 * SUPPLIES
 vvddh vddh 0 dc {vddh}
@@ -21,10 +24,10 @@ rvmid vmid_source vmid 1
 
 * CASCODE BIAS
 * Half of the ladder's decoupling, for the four segments here
-vvbn vbn_source 0 dc {0.52*vddh}
+vvbn vbn_source 0 dc {tap_n*vddh}
 rvbn vbn_source vbn 1k
 xcvbn vbn 0 cap_cmim w=30u l=30u m=56
-vvbp vbp_source 0 dc {0.48*vddh}
+vvbp vbp_source 0 dc {tap_p*vddh}
 rvbp vbp_source vbp 1k
 xcvbp vbp 0 cap_cmim w=30u l=30u m=86
 
@@ -279,8 +282,8 @@ let i_vmid = 0
 meas tran i_vddh avg i(vvddh) from=$&t_from to=$&t_to
 meas tran i_vmid avg i(vvmid) from=$&t_from to=$&t_to
 let stack_power_mw = -2*(vddh_level*i_vddh + vmid_level*i_vmid)*1e3
-let vbn_ripple_mv = vecmax(abs(v(vbn) - 0.52*vddh_v))*1e3
-let vbp_ripple_mv = vecmax(abs(v(vbp) - 0.48*vddh_v))*1e3
+let vbn_ripple_mv = vecmax(abs(v(vbn) - tap_n*vddh_v))*1e3
+let vbp_ripple_mv = vecmax(abs(v(vbp) - tap_p*vddh_v))*1e3
 
 let settled = 1
 if settle_ps > 0.01*max(rise_ps, fall_ps) or settle_mv > 0.005*vddh_level*1e3
