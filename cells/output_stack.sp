@@ -8,10 +8,10 @@
 
 * LOW HALF
 xmn1 x gn vss vss sg13_hv_nmos w=80u l=0.45u ng=16         ; layout minimum, Gat.a3
-xmn2 drain vbn x vss sg13_hv_nmos w=200u l=0.45u ng=40     ; layout minimum, Gat.a3
+xmn2 drain vbn x vss sg13_hv_nmos w=140u l=0.45u ng=28     ; layout minimum, Gat.a3
 
 * HIGH HALF
-xmp2 drain vbp y vddh sg13_hv_pmos w=400u l=0.40u ng=80    ; layout minimum, Gat.a4
+xmp2 drain vbp y vddh sg13_hv_pmos w=280u l=0.40u ng=56    ; layout minimum, Gat.a4
 xmp1 y gp vddh vddh sg13_hv_pmos w=260u l=0.40u ng=52      ; layout minimum, Gat.a4
 
 * MID-NODE CLAMPS
@@ -34,16 +34,16 @@ cwire_y y vss 4f
 * whatever its mid node does. In the fast range the switches tie them to the ladder taps.
 
 * N SIDE
-xtopn drains gnp cap_cmim w=10u l={10u*segments/3}         ; sets the divider at half against the gate load
+xtopn drains gnp cap_cmim w=9u l={9u*segments/3}           ; sets the divider at half against the gate load
 xrtopn drains gnp vss rhigh w=0.5u l=184u
 xrbotn gnp vss vss rhigh w=0.5u l=184u
-xswn gnp enb vbn vbn sg13_hv_pmos w={25u*segments} l=0.40u ng={5*segments}
+xswn gnp enb vbn vbn sg13_hv_pmos w={6u*segments} l=0.40u ng={segments}
 
 * P SIDE
-xtopp drains gpp cap_cmim w=13u l={13u*segments/3}
+xtopp drains gpp cap_cmim w=12u l={12u*segments/3}
 xrtopp vddh gpp vss rhigh w=0.5u l=184u
 xrbotp gpp drains vss rhigh w=0.5u l=184u
-xswp gpp enh vbp vss sg13_hv_nmos w={50u*segments/3} l=0.45u ng={10*segments/3}
+xswp gpp enh vbp vss sg13_hv_nmos w={12u*segments} l=0.45u ng={2*segments}
 .ends park_bias
 
 .subckt output_stack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp enb enh out vmid vddh vss
