@@ -8,10 +8,10 @@
 
 * LOW HALF
 xmn1 x gn vss vss sg13_hv_nmos w=80u l=0.45u ng=16         ; layout minimum, Gat.a3
-xmn2 drain vbn x vss sg13_hv_nmos w=140u l=0.45u ng=28     ; layout minimum, Gat.a3
+xmn2 drain vbn x vss sg13_hv_nmos w=200u l=0.45u ng=40     ; layout minimum, Gat.a3
 
 * HIGH HALF
-xmp2 drain vbp y vddh sg13_hv_pmos w=280u l=0.40u ng=56    ; layout minimum, Gat.a4
+xmp2 drain vbp y vddh sg13_hv_pmos w=400u l=0.40u ng=80    ; layout minimum, Gat.a4
 xmp1 y gp vddh vddh sg13_hv_pmos w=260u l=0.40u ng=52      ; layout minimum, Gat.a4
 
 * MID-NODE CLAMPS
@@ -27,39 +27,17 @@ cwire_x x vss 4f
 cwire_y y vss 4f
 .ends stack_segment
 
-.subckt park_bias drains gnp gpp vbn vbp enb enh vddh vss params: segments=6
-
-* In the economy range the parked segments' cascode gates follow the joined drains at half
-* their swing, gnp = drains/2 and gpp = (vddh + drains)/2, so a parked mn2 or mp2 stays off
-* whatever its mid node does. In the fast range the switches tie them to the ladder taps.
-
-* N SIDE
-xtopn drains gnp cap_cmim w=9u l={9u*segments/3}           ; sets the divider at half against the gate load
-xrtopn drains gnp vss rhigh w=0.5u l=184u
-xrbotn gnp vss vss rhigh w=0.5u l=184u
-xswn gnp enb vbn vbn sg13_hv_pmos w={6u*segments} l=0.40u ng={segments}
-
-* P SIDE
-xtopp drains gpp cap_cmim w=12u l={12u*segments/3}
-xrtopp vddh gpp vss rhigh w=0.5u l=184u
-xrbotp gpp drains vss rhigh w=0.5u l=184u
-xswp gpp enh vbp vss sg13_hv_nmos w={12u*segments} l=0.45u ng={2*segments}
-.ends park_bias
-
-.subckt output_stack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp enb enh out vmid vddh vss
+.subckt output_stack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp out vmid vddh vss
 
 * SEGMENTS
 xseg0 gn0 gp0 cx cy vbn vbp drains vmid vddh vss stack_segment
 xseg1 gn1 gp1 cx cy vbn vbp drains vmid vddh vss stack_segment
-xseg2 gn2 gp2 cx cy gnp gpp drains vmid vddh vss stack_segment
-xseg3 gn3 gp3 cx cy gnp gpp drains vmid vddh vss stack_segment
-xseg4 gn4 gp4 cx cy gnp gpp drains vmid vddh vss stack_segment
-xseg5 gn5 gp5 cx cy gnp gpp drains vmid vddh vss stack_segment
-xseg6 gn6 gp6 cx cy gnp gpp drains vmid vddh vss stack_segment
-xseg7 gn7 gp7 cx cy gnp gpp drains vmid vddh vss stack_segment
-
-* PARKED CASCODE GATES
-xpark drains gnp gpp vbn vbp enb enh vddh vss park_bias segments=6
+xseg2 gn2 gp2 cx cy vbn vbp drains vmid vddh vss stack_segment
+xseg3 gn3 gp3 cx cy vbn vbp drains vmid vddh vss stack_segment
+xseg4 gn4 gp4 cx cy vbn vbp drains vmid vddh vss stack_segment
+xseg5 gn5 gp5 cx cy vbn vbp drains vmid vddh vss stack_segment
+xseg6 gn6 gp6 cx cy vbn vbp drains vmid vddh vss stack_segment
+xseg7 gn7 gp7 cx cy vbn vbp drains vmid vddh vss stack_segment
 
 * DAMPING RESISTOR
 * 12 ohm typical (10.7 to 13.2 ohm over the corners). Eight 20 um bars keep the current density

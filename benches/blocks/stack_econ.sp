@@ -2,7 +2,7 @@ stack_econ block bench
 .param dead=100p duty=50
 .param ton=150p toff=100p tclamp=100p
 .param rdrive=100 rclamp=75
-.param tap_n=0.55 tap_p=0.45
+.param tap_n=0.52 tap_p=0.48
 .param period=4n tfirst=0.3n
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
 .param ton_ramp={ton/0.8} toff_ramp={toff/0.8} clamp_ramp={tclamp/0.8}
@@ -56,18 +56,9 @@ rgp3 gp3 vddh {rdrive}
 * The active segment's drain current is read through vsense.
 xseg0 gn0 gp0 cx cy vbn vbp drain0 vmid vddh 0 stack_segment
 vsense drain0 drains dc 0
-xseg1 gn1 gp1 cx cy gnp gpp drains vmid vddh 0 stack_segment
-xseg2 gn2 gp2 cx cy gnp gpp drains vmid vddh 0 stack_segment
-xseg3 gn3 gp3 cx cy gnp gpp drains vmid vddh 0 stack_segment
-
-* PARKED CASCODE GATES
-* park_bias is not a listed cell, so it is read from the stack's file. Half of the stack's network for three parked segments, with both enables at their
-* economy level
-venable enable_source 0 dc {vmid_v}
-renb enable_source enb 1k
-renh enable_source enh 1k
-xpark drains gnp gpp vbn vbp enb enh vddh 0 park_bias segments=3
-.include $ROOT/cells/output_stack.sp
+xseg1 gn1 gp1 cx cy vbn vbp drains vmid vddh 0 stack_segment
+xseg2 gn2 gp2 cx cy vbn vbp drains vmid vddh 0 stack_segment
+xseg3 gn3 gp3 cx cy vbn vbp drains vmid vddh 0 stack_segment
 
 * HALF OF THE ECONOMY LOAD
 * Four of the eight damping bars, and half of the stack's wire estimate on the joined drains and OUT
@@ -81,7 +72,7 @@ cload load 0 0.5p
 
 .control
 set num_threads=1
-save v(gnp) v(gpp) v(enb) v(enh) v(gn0) v(gp0) v(gn1) v(gn2) v(gn3) v(gp1) v(gp2) v(gp3) v(cx) v(cy) v(vbn) v(vbp)
+save v(gn0) v(gp0) v(gn1) v(gn2) v(gn3) v(gp1) v(gp2) v(gp3) v(cx) v(cy) v(vbn) v(vbp)
 save v(drains) v(vmid) v(vddh) v(load) i(vvddh) i(vvmid) i(vsense)
 save v(xseg0.x) v(xseg1.x) v(xseg2.x) v(xseg3.x) v(xseg0.y) v(xseg1.y) v(xseg2.y) v(xseg3.y)
 save @n.xseg1.xmn1.nsg13_hv_nmos[ids] @n.xseg1.xmn2.nsg13_hv_nmos[ids] @n.xseg1.xmp2.nsg13_hv_pmos[ids] @n.xseg1.xmp1.nsg13_hv_pmos[ids]
@@ -118,10 +109,6 @@ foreach seg 0 1 2 3
   let p_mn1 = pair_peak(v(gn{$seg}), vx, 0*vx)
   let p_mn2 = pair_peak(v(vbn), v(drains), vx)
   let p_mp2 = pair_peak(v(vbp), v(drains), vy)
-  if $seg > 0
-    let p_mn2 = pair_peak(v(gnp), v(drains), vx)
-    let p_mp2 = pair_peak(v(gpp), v(drains), vy)
-  end
   let p_mp1 = pair_peak(v(gp{$seg}), vy, v(vddh))
   let p_cx = pair_peak(v(cx), vx, v(vmid))
   let p_cy = pair_peak(v(cy), vy, v(vmid))
@@ -132,9 +119,6 @@ foreach seg 0 1 2 3
     let peak_parked_v = max(peak_parked_v, p_seg)
   end
 end
-let p_switch_n = pair_peak(v(enb), v(gnp), v(vbn))
-let p_switch_p = pair_peak(v(enh), v(gpp), v(vbp))
-let peak_parked_v = max(peak_parked_v, max(p_switch_n, p_switch_p))
 let peak_v = max(peak_active_v, peak_parked_v)
 let drain_over_v = vecmax(v(drains)) - vddh_v
 let drain_under_v = -vecmin(v(drains))
