@@ -2,6 +2,7 @@ stack_segment block bench
 .param dead=100p duty=50
 .param ton=150p toff=100p tclamp=100p release=0
 .param rdrive=100 rclamp=300
+.param tap_n=0.52 tap_p=0.48
 .param period=2n tfirst=0.3n
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
 .param ton_ramp={ton/0.8} toff_ramp={toff/0.8} clamp_ramp={tclamp/0.8}
@@ -14,6 +15,8 @@ stack_segment block bench
 .csparam period={period}
 .csparam tfirst={tfirst}
 .csparam thigh={thigh}
+.csparam tap_n={tap_n}
+.csparam tap_p={tap_p}
 
 * SUPPLIES
 vvddh vddh 0 dc {vddh}
@@ -22,10 +25,10 @@ rvmid vmid_source vmid 1
 
 * CASCODE BIAS
 * An eighth of the ladder's decoupling, so that the taps ripple as they do under eight segments
-vvbn vbn_source 0 dc {0.52*vddh}
+vvbn vbn_source 0 dc {tap_n*vddh}
 rvbn vbn_source vbn 1k
 xcvbn vbn 0 cap_cmim w=30u l=30u m=14
-vvbp vbp_source 0 dc {0.48*vddh}
+vvbp vbp_source 0 dc {tap_p*vddh}
 rvbp vbp_source vbp 1k
 xcvbp vbp 0 cap_cmim w=30u l=30u m=21
 
@@ -71,8 +74,8 @@ let peak_vds_mn2 = vecmax(abs(v(drain) - vx))
 let peak_vds_mp2 = vecmax(abs(v(drain) - vy))
 let drain_over_v = vecmax(v(drain)) - vddh_v
 let drain_under_v = -vecmin(v(drain))
-let vbn_ripple_mv = vecmax(abs(v(vbn) - 0.52*vddh_v))*1e3
-let vbp_ripple_mv = vecmax(abs(v(vbp) - 0.48*vddh_v))*1e3
+let vbn_ripple_mv = vecmax(abs(v(vbn) - tap_n*vddh_v))*1e3
+let vbp_ripple_mv = vecmax(abs(v(vbp) - tap_p*vddh_v))*1e3
 
 * LEVELS
 let gn_half = vmid_v/2
