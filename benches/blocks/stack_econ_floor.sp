@@ -1,6 +1,6 @@
 stack_econ_floor block bench
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
-.param c_econ=1.85p c_fast=0.84p
+.param c_econ=1.85p c_fast=0.84p                 ; per switching segment, joined drains and load counted at slow
 .csparam vddh_v={vddh}
 .csparam c_econ={c_econ}
 .csparam c_fast={c_fast}
