@@ -31,7 +31,7 @@ block:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 # TESTS
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -42,9 +42,37 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# LAYOUT
+# Magic draws each block into build/layout, and the resistor layers that it leaves out of its
+# GDS are added in the same step. DRC, LVS and extraction are signoff's.
+MAGIC_RC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+JOBS ?= 2
+LAYOUT_CONFIGS := signoff/output_stack.toml
+DRAWN := build/layout/output_stack.gds build/layout/stack_segment.gds
+
+layout: $(DRAWN)
+
+build/layout/output_stack.gds build/layout/stack_segment.gds &: layout/output_stack.tcl layout/draw.tcl layout/build.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	BLOCK=output_stack magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/output_stack.log 2>&1 \
+	  || { tail -n 5 build/layout/output_stack.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/output_stack.gds build/layout/stack_segment.gds
+
+drc lvs: layout
+	@for config in $(LAYOUT_CONFIGS); do \
+	  signoff run $$config --only $@ -j $(JOBS) || exit 1; \
+	done
+
+pex: layout
+	@for config in $(LAYOUT_CONFIGS); do \
+	  signoff run $$config --only $@ -j $(JOBS) || exit 1; \
+	done
+	signoff extract signoff/output_stack.toml output_stack stack_segment
+
 # NOT BUILT YET
 # Each of these stands in signoff/pending until its part lands, and fails rather than pass empty.
-layout drc lvs pex model-check datasheet:
+model-check datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -20,11 +20,6 @@ xmp1 y gp vddh vddh sg13_hv_pmos w=260u l=0.40u ng=52      ; layout minimum, Gat
 * in this kit and carries the body effect of a source at VMID.
 xmcx x cx vmid vmid sg13_hv_pmos w=160u l=0.40u ng=32      ; layout minimum, Gat.a4
 xmcy y cy vmid vss sg13_hv_nmos w=120u l=0.45u ng=24       ; layout minimum, Gat.a3
-
-* WIRE LOAD ESTIMATE
-cwire_drain drain vss 8f
-cwire_x x vss 4f
-cwire_y y vss 4f
 .ends stack_segment
 
 .subckt output_stack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp out vmid vddh vss
@@ -43,8 +38,4 @@ xseg7 gn7 gp7 cx cy vbn vbp drains vmid vddh vss stack_segment
 * 12 ohm typical (10.7 to 13.2 ohm over the corners). Eight 20 um bars keep the current density
 * low, and the segment bench uses one bar for its eighth of the load.
 xrdamp drains out vss rppd w=20u l=7.1u m=8
-
-* WIRE LOAD ESTIMATE
-cwire_drains drains vss 20f
-cwire_out out vss 10f
 .ends output_stack
