@@ -49,24 +49,30 @@ MAGIC_RC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.mag
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS ?= 2
 LAYOUT_CONFIGS := signoff/output_stack.toml
-DRAWN := build/layout/output_stack.gds build/layout/stack_segment.gds
+DRAWN := build/layout/output_stack.gds build/layout/stack_segment.gds build/layout/high_shifter.gds
+DRAW = BLOCK=$(1) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/$(1).log 2>&1 \
+	  || { tail -n 5 build/layout/$(1).log; exit 1; }
 
 layout: $(DRAWN)
 
 build/layout/output_stack.gds build/layout/stack_segment.gds &: layout/output_stack.tcl layout/draw.tcl layout/build.tcl layout/finish_gds.py
 	@mkdir -p build/layout
-	BLOCK=output_stack magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/output_stack.log 2>&1 \
-	  || { tail -n 5 build/layout/output_stack.log; exit 1; }
+	$(call DRAW,output_stack)
 	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/output_stack.gds build/layout/stack_segment.gds
+
+build/layout/high_shifter.gds: layout/high_shifter.tcl layout/draw.tcl layout/build.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	$(call DRAW,high_shifter)
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 
 drc lvs: layout
 	@for config in $(LAYOUT_CONFIGS); do \
-	  signoff run $$config --only $@ -j $(JOBS) || exit 1; \
+	  signoff run $$config --only $@ -j $(JOBS) -v || exit 1; \
 	done
 
 pex: layout
 	@for config in $(LAYOUT_CONFIGS); do \
-	  signoff run $$config --only $@ -j $(JOBS) || exit 1; \
+	  signoff run $$config --only $@ -j $(JOBS) -v || exit 1; \
 	done
 	signoff extract signoff/output_stack.toml output_stack stack_segment
 

@@ -44,7 +44,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # generator centres it on its origin, and the dictionary returned holds what the wiring needs.
 # Finger pitch and row pitch follow the kit's rules in sg13g2::ruleset: a contact centre sits
 # gate_to_diffcont from the gate, and rows are the poly extent plus poly spacing apart.
-proc mos {kind size} {
+proc mos {kind size {extra {}}} {
     dict with size {}
     set finger_width [expr {double($w) / $fingers}]
     if {$fingers % $rows != 0} {
@@ -52,7 +52,7 @@ proc mos {kind size} {
     }
     set per_row [expr {$fingers / $rows}]
     set cell [magic::gencell_makecell sg13g2::$kind w $finger_width l $l nf $per_row m $rows \
-        guard 1 full_metal 1 conn_gates 1 topc 1 botc 1 viagate 100 viasrc 0 viadrn 0 doports 0]
+        guard 1 full_metal 1 conn_gates 1 topc 1 botc 1 viagate 100 viasrc 0 viadrn 0 doports 0 {*}$extra]
 
     set rules $sg13g2::ruleset
     set pitch [expr {$l + 2 * [dict get $rules gate_to_diffcont]}]
@@ -62,17 +62,52 @@ proc mos {kind size} {
     set core_height [expr {($rows - 1) * $row_pitch + $poly_height}]
     set ring_y [expr {$core_height / 2.0 + [dict get $rules diff_gate_space] \
         + [dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
+    set ring_x [expr {$per_row * $pitch / 2.0 + [dict get $rules diff_spacing] \
+        + 2 * [dict get $rules diff_surround] + [dict get $rules contact_size]}]
     lassign [cell_box $cell] x1 y1 x2 y2
     return [dict create cell $cell per_row $per_row rows $rows finger_width $finger_width \
-        pitch $pitch row_pitch $row_pitch ring_y $ring_y \
+        pitch $pitch row_pitch $row_pitch ring_x $ring_x ring_y $ring_y \
         half_width [expr {max(-$x1, $x2)}] half_height [expr {max(-$y1, $y2)}]]
 }
 
+# A device of one finger keeps the generator's own vias: metal2 over both contact columns and a
+# metal2 pad on each gate contact.
+proc mos_single {kind size {extra {}}} {
+    dict with size {}
+    if {$fingers != 1} {
+        error "$kind: mos_single draws one finger"
+    }
+    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l nf 1 m 1 guard 1 full_metal 1 \
+        conn_gates 0 topc 1 botc 1 viagate 100 viasrc 100 viadrn 100 doports 0 {*}$extra]
+
+    set rules $sg13g2::ruleset
+    set pitch [expr {$l + 2 * [dict get $rules gate_to_diffcont]}]
+    set gate_y [expr {$w / 2.0 + [dict get $rules gate_to_polycont]}]
+    set poly_height [expr {$w + 2 * ([dict get $rules gate_to_polycont] \
+        + [dict get $rules poly_surround] + [dict get $rules contact_size] / 2.0)}]
+    set ring_y [expr {$poly_height / 2.0 + [dict get $rules diff_gate_space] \
+        + [dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
+    set ring_x [expr {$pitch / 2.0 + [dict get $rules diff_spacing] \
+        + 2 * [dict get $rules diff_surround] + [dict get $rules contact_size]}]
+
+    # Half height of the metal2 on a contact column. The generator shortens the via by 0.21 um
+    # on gates under 0.42 um, to keep it clear of the gate pads.
+    set contact_height [expr {$w - 2 * [dict get $rules diff_surround]}]
+    set via_height [expr {$l < 0.42 && $w >= 0.58 ? $contact_height - 0.22 : $contact_height - 0.01}]
+    set column_half [expr {max($via_height, [dict get $rules via_size]) / 2.0 + 0.045}]
+    lassign [cell_box $cell] x1 y1 x2 y2
+    return [dict create cell $cell per_row 1 rows 1 finger_width $w pitch $pitch gate_y $gate_y \
+        ring_x $ring_x ring_y $ring_y column_half $column_half \
+        half_width [expr {max(-$x1, $x2)}] half_height [expr {max(-$y1, $y2)}]]
+}
+
+# The terminal_y of a resistor is the centre of the generator's contact rows from its middle.
 proc resistor {kind size} {
     dict with size {}
     set cell [magic::gencell_makecell sg13g2::$kind w $w l $l m 1 nx 1 bar 0 guard 0 doports 0]
     lassign [cell_box $cell] x1 y1 x2 y2
-    return [dict create cell $cell half_width [expr {max(-$x1, $x2)}] half_height [expr {max(-$y1, $y2)}]]
+    return [dict create cell $cell half_width [expr {max(-$x1, $x2)}] half_height [expr {max(-$y1, $y2)}] \
+        terminal_y [snap [expr {$l / 2.0 + 0.24}]]]
 }
 
 proc cell_box {cell} {
@@ -108,6 +143,9 @@ proc rows_of {device y} {
 
 proc strap_span {device} {
     set reach [expr {[dict get $device finger_width] / 2.0 - 0.3}]
+    if {$reach < 0.6} {
+        error "fingers of [dict get $device finger_width] um are too narrow for straps"
+    }
     return [list 0.3 $reach]
 }
 

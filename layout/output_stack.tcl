@@ -216,7 +216,7 @@ set bar_y [snap [expr {-$resistor_gap - $bar_half_height}]]
 set out_bus [list [expr {$bar_y - $bar_half_height - $resistor_gap - $bus_height}] \
     [expr {$bar_y - $bar_half_height - $resistor_gap}]]
 set stack_bottom [expr {[lindex $out_bus 0] - 1.0}]
-set terminal_y [snap [expr {[dict get $size(damping) l] / 2.0 + 0.24}]]   ;# centre of the generator's contact row
+set terminal_y [dict get $damping terminal_y]
 
 for {set index 0} {$index < $segments} {incr index} {
     set x0 [expr {$index * $width}]

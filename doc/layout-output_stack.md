@@ -96,9 +96,57 @@ ports, so that the segment bench can run on the drawn segment.
 | Area | 35,343 um2 | 3,668 um2 |
 | Extracted wiring capacitance | 4,141 fF | 486 fF |
 
-Magic extracts every finger as a device of its own, 50 in a segment against 6 in the schematic.
 The largest wiring capacitances of a segment are drain to y (44 fF) and vddh to y (44 fF), mostly
 between neighbouring contact strips of mp1 and mp2, then gp to vddh (38 fF).
+
+The analog configuration `signoff/output_stack.toml` runs the segment bench on the drawn segment
+(row segment_stress, VDDH 5.5 V, VMID -3 % and +3 %, 20 % and 80 % duty, every corner). Its worst
+peak is 3.02 V (slow, 80 % duty, VMID +3 %).
+
+| Corner | 20 %, VMID -3 % | 20 %, VMID +3 % | 80 %, VMID -3 % | 80 %, VMID +3 % |
+|---|---|---|---|---|
+| typical | 2.92 | 2.92 | 2.92 | 2.92 |
+| slow | 2.97 | 2.93 | 2.97 | 3.02 |
+| slow_cold | 2.92 | 2.92 | 2.94 | 2.93 |
+| fast | 2.93 | 2.93 | 2.91 | 2.90 |
+| fast_hot | 2.92 | 2.92 | 2.92 | 2.92 |
+
+The table is peak |Vgs|, |Vds| or |Vgd| in volts, from `signoff run signoff/output_stack.toml`.
+At slow, 80 % duty and VMID -3 % the drawn segment gives 2.97 V and the schematic 3.13 V
+(`signoff sim signoff/output_stack.toml stack_segment --corner slow --at vddh=5.5 --at
+vmid_pct=-3 --at duty=80 --schematic`).
+
+In `signoff/ocostack.toml` both output_stack and stack_segment have their layout keys, so every
+top-level row simulates the extracted stack and the segment bench the extracted segment.
+output_stack is the listed parent, and its netlist is flat, so it carries its own eight
+segments. The segment bench instantiates stack_segment by name and gets that cell's own
+extraction, which is the same drawn cell.
+
+## Extracted devices and simulation time
+
+Magic extracts every finger as a device of its own, 50 in a segment and 400 in the stack against
+6 and 48 in the schematic. Simulation time follows the device count.
+
+| Run | Schematic | Extracted |
+|---|---|---|
+| segment bench, one point | 2 s | 33 to 37 s |
+| tran_fast at typical | 2 min 21 s | 10 min 53 s |
+
+The tran_fast times are from `signoff sim signoff/ocostack.toml tran_fast --corner typical
+--samples 0 -j 1`, with and without `--schematic`, on a shared machine. That run gave a rise of
+135 ps, a fall of 116 ps and 235 mW extracted, against 156 ps, 125 ps and 239 mW on the schematic
+without the wire-load estimate. Every top-level deck slows by about the same factor, so a whole
+`signoff run signoff/ocostack.toml` and its 50 mismatch samples take about four to five times
+their schematic CPU time.
+
+With the kit's PSP model the drain junction of 80 separate fingers (w = 5 um, ng = 1, with their
+own areas and perimeters) is not the same as that of one device of the same total (w = 400 um,
+ng = 80, the summed areas and perimeters). For mn2's fingers held off with 2 V on the drain, an
+AC run at 100 MHz on the typical models gave 185 fF against 137 fF of drain capacitance. The summed device agrees with the schematic's own junction estimate. The
+extracted stack therefore carries more drain junction capacitance than the schematic, as well as
+its wiring. Merging the fingers in the extracted netlist would bring the time back near the
+schematic's, but it changes the figures (3.20 V against 2.97 V of peak stress on one segment
+point), so we simulate Magic's netlist as it comes.
 
 ## Changing sizes
 
