@@ -96,6 +96,8 @@ ports, so that the segment bench can run on the drawn segment.
 | Area | 35,343 um2 | 3,668 um2 |
 | Extracted wiring capacitance | 4,141 fF | 486 fF |
 
+`make layout drc lvs pex` takes about 70 s on two cores from an empty build/layout.
+
 The largest wiring capacitances of a segment are drain to y (44 fF) and vddh to y (44 fF), mostly
 between neighbouring contact strips of mp1 and mp2, then gp to vddh (38 fF).
 
