@@ -1,6 +1,6 @@
 # DEVICE SIZES
-# Total width and length in um, fingers, and the rows that the fingers are folded into. Rows
-# must leave every device that a spine taps at least 9 um of fingers wide (see doc/layout-output_stack.md).
+# Total width and length in um, fingers, and the rows that the fingers are folded into. A row
+# must be at least 8.8 um of fingers wide, for the four spine slots over it.
 set size(mn1)     {w 80  l 0.45 fingers 16 rows 1}
 set size(mn2)     {w 200 l 0.45 fingers 40 rows 2}
 set size(mp2)     {w 400 l 0.40 fingers 80 rows 5}
@@ -73,8 +73,8 @@ place [dict get $device(clamp_x) cell] clamp_x $clamp_x $centre(clamp_x)
 place [dict get $device(clamp_y) cell] clamp_y $clamp_x $centre(clamp_y)
 
 # SLOTS
-# Metal3 spines over each column: gate, supply, mid node and drain over the main devices; mid
-# node, VMID, gate and the y clamp's ring over the clamps.
+# Metal3 spines over each column. Over the main devices they carry gate, supply, mid node and
+# drain, and over the clamps mid node, VMID, gate and the y clamp's ring.
 proc slots {centre names} {
     global slot_width slot_gap
     set count [llength $names]
