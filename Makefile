@@ -15,7 +15,7 @@ AT_FLAG := $(if $(AT),--at $(subst $(space),$(comma),$(AT)))
 NETLIST_FLAG := $(if $(filter schematic,$(NETLIST)),--schematic,$(if $(filter pex,$(NETLIST)),,$(error NETLIST is schematic or pex)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tran mc block stress hold func test unit signoff layout drc lvs pex model-check datasheet clean
+.PHONY: tran mc block stress hold func test unit signoff layout drc lvs pex extract model-check datasheet clean
 
 # DESIGN RUNS
 tran:
@@ -31,7 +31,7 @@ block:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 # TESTS
-test: unit layout signoff
+test: unit layout extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -74,7 +74,18 @@ pex: layout
 	@for config in $(LAYOUT_CONFIGS); do \
 	  signoff run $$config --only $@ -j $(JOBS) -v || exit 1; \
 	done
-	signoff extract signoff/output_stack.toml output_stack stack_segment
+	$(MAKE) extract
+
+# Magic extracts every finger as a device of its own. The netlists that the benches simulate
+# join them again, with their drawn junction areas and every wiring capacitor kept.
+EXTRACTED := output_stack stack_segment
+
+extract: layout
+	signoff extract signoff/output_stack.toml $(EXTRACTED)
+	@for cell in $(EXTRACTED); do \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
+	    --names cells/output_stack.sp || exit 1; \
+	done
 
 # NOT BUILT YET
 # Each of these stands in signoff/pending until its part lands, and fails rather than pass empty.
