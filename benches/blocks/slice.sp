@@ -1,7 +1,7 @@
 slice block bench, one clamp-owning slice into its segment and an eighth of the load
-.param vmid_pct=0 duty=50 period=2n ramp=10n first=5
+.param vmid_pct=0 duty=50 period=2n ramp=10n
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
-.param tfirst={ramp + 0.5n}
+.param tfirst={ramp + 11n}
 .param thigh={duty/100*period}
 .csparam vddh_v={vddh}
 .csparam vmid_v={vmid_v}
@@ -9,7 +9,7 @@ slice block bench, one clamp-owning slice into its segment and an eighth of the 
 .csparam period={period}
 .csparam tfirst={tfirst}
 .csparam thigh={thigh}
-.csparam first={first}
+.csparam duty={duty}
 .include $ROOT/cells/slice.sp
 
 * SUPPLIES
@@ -65,7 +65,7 @@ xmcy3 ycopy cy vmid 0 sg13_hv_nmos w=360u l=0.45u ng=72
 set num_threads=1
 save nointernals
 listing e > listing.txt
-let tstop = tfirst + (first + 3)*period + thigh + 3n
+let tstop = tfirst + 4*period + thigh + 2.5n
 tran 2p $&tstop 0 5p uic
 write tran.raw
 
@@ -88,9 +88,13 @@ foreach name gn_10 gn_30 gn_50 gn_90 gp_10 gp_30 gp_50 gp_90 load_10 load_50 loa
 end
 
 * MEASURED PERIODS
-* Four periods from the first that starts 10 ns after the supplies have settled, the start-up
-* bound. Each figure is the worst over them. A crossing that is not found voids the run.
+* The pulses start 11 ns after the supplies have settled, past the start-up bound, and periods 1
+* to 4 are measured. Each figure is the worst over them. Every event of an edge is looked for
+* within the period after its input edge. Dead times and clamp leads must be found at every duty.
+* At 20 and 80 % duty a short phase may end before a gate or the load finishes its swing, so
+* ramps, releases and load edges are required at 50 % duty only.
 let missing = 0
+let partial = 0
 let dead_fall_min = 1e3
 let dead_fall_max = -1e3
 let dead_rise_min = 1e3
@@ -111,71 +115,91 @@ let rise_max = 0
 let fall_max = 0
 let delay_rise = 0
 let delay_fall = 0
-let k = first
-while k < first + 4
+let k = 1
+while k < 5
   let t_up = tfirst + k*period
   let t_down = t_up + thigh
+  let t_up_end = t_up + period - 0.05n
+  let t_down_end = t_down + period - 0.05n
   set t_up = "$&t_up"
   set t_down = "$&t_down"
+  set t_up_end = "$&t_up_end"
+  set t_down_end = "$&t_down_end"
   foreach name t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
     let $name = -1
   end
 
   * falling output: gp rises (mp1 off) with cy, then gn rises (mn1 on) and cx releases
-  meas tran t0 when v(in)=$in_50 fall=1 td=$t_down
-  meas tran t1 when v(gp)=$gp_50 rise=1 td=$t_down
-  meas tran t2 when v(gn)=$gn_50 rise=1 td=$t_down
-  meas tran t3 when v(cy)=$gp_50 rise=1 td=$t_down
-  meas tran t4 when v(gn)=$gn_30 rise=1 td=$t_down
-  meas tran t5 when v(gn)=$gn_90 rise=1 td=$t_down
-  meas tran t6 when v(gp)=$gp_10 rise=1 td=$t_down
-  meas tran t7 when v(gp)=$gp_90 rise=1 td=$t_down
-  meas tran t8 when v(cx)=$gn_50 rise=1 td=$t_down
-  meas tran t9 when v(gn)=$gn_10 rise=1 td=$t_down
-  meas tran t10 when v(load)=$load_90 fall=1 td=$t_down
-  meas tran t11 when v(load)=$load_10 fall=1 td=$t_down
-  meas tran t12 when v(load)=$load_50 fall=1 td=$t_down
+  meas tran t0 when v(in)=$in_50 fall=1 from=$t_down to=$t_down_end
+  meas tran t1 when v(gp)=$gp_50 rise=1 from=$t_down to=$t_down_end
+  meas tran t2 when v(gn)=$gn_50 rise=1 from=$t_down to=$t_down_end
+  meas tran t3 when v(cy)=$gp_50 rise=1 from=$t_down to=$t_down_end
+  meas tran t4 when v(gn)=$gn_30 rise=1 from=$t_down to=$t_down_end
+  meas tran t5 when v(gn)=$gn_90 rise=1 from=$t_down to=$t_down_end
+  meas tran t6 when v(gp)=$gp_10 rise=1 from=$t_down to=$t_down_end
+  meas tran t7 when v(gp)=$gp_90 rise=1 from=$t_down to=$t_down_end
+  meas tran t8 when v(cx)=$gn_50 rise=1 from=$t_down to=$t_down_end
+  meas tran t9 when v(gn)=$gn_10 rise=1 from=$t_down to=$t_down_end
+  meas tran t10 when v(load)=$load_90 fall=1 from=$t_down to=$t_down_end
+  meas tran t11 when v(load)=$load_10 fall=1 from=$t_down to=$t_down_end
+  meas tran t12 when v(load)=$load_50 fall=1 from=$t_down to=$t_down_end
 
   * rising output: gn falls (mn1 off) with cx, then gp falls (mp1 on) and cy releases
-  meas tran u0 when v(in)=$in_50 rise=1 td=$t_up
-  meas tran u1 when v(gn)=$gn_50 fall=1 td=$t_up
-  meas tran u2 when v(gp)=$gp_50 fall=1 td=$t_up
-  meas tran u3 when v(cx)=$gn_50 fall=1 td=$t_up
-  meas tran u4 when v(gp)=$gp_30 fall=1 td=$t_up
-  meas tran u5 when v(gp)=$gp_90 fall=1 td=$t_up
-  meas tran u6 when v(gn)=$gn_90 fall=1 td=$t_up
-  meas tran u7 when v(gn)=$gn_10 fall=1 td=$t_up
-  meas tran u8 when v(cy)=$gp_50 fall=1 td=$t_up
-  meas tran u9 when v(gp)=$gp_10 fall=1 td=$t_up
-  meas tran u10 when v(load)=$load_10 rise=1 td=$t_up
-  meas tran u11 when v(load)=$load_90 rise=1 td=$t_up
-  meas tran u12 when v(load)=$load_50 rise=1 td=$t_up
-  foreach name t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
-    if $name < $t_up
+  meas tran u0 when v(in)=$in_50 rise=1 from=$t_up to=$t_up_end
+  meas tran u1 when v(gn)=$gn_50 fall=1 from=$t_up to=$t_up_end
+  meas tran u2 when v(gp)=$gp_50 fall=1 from=$t_up to=$t_up_end
+  meas tran u3 when v(cx)=$gn_50 fall=1 from=$t_up to=$t_up_end
+  meas tran u4 when v(gp)=$gp_30 fall=1 from=$t_up to=$t_up_end
+  meas tran u5 when v(gp)=$gp_90 fall=1 from=$t_up to=$t_up_end
+  meas tran u6 when v(gn)=$gn_90 fall=1 from=$t_up to=$t_up_end
+  meas tran u7 when v(gn)=$gn_10 fall=1 from=$t_up to=$t_up_end
+  meas tran u8 when v(cy)=$gp_50 fall=1 from=$t_up to=$t_up_end
+  meas tran u9 when v(gp)=$gp_10 fall=1 from=$t_up to=$t_up_end
+  meas tran u10 when v(load)=$load_10 rise=1 from=$t_up to=$t_up_end
+  meas tran u11 when v(load)=$load_90 rise=1 from=$t_up to=$t_up_end
+  meas tran u12 when v(load)=$load_50 rise=1 from=$t_up to=$t_up_end
+
+  * dead times and clamp leads, at every duty
+  foreach name t0 t1 t2 t3 u0 u1 u2 u3
+    if $name < 0
       let missing = missing + 1
     end
   end
-
   let dead_fall_min = min(dead_fall_min, t2 - t1)
   let dead_fall_max = max(dead_fall_max, t2 - t1)
   let dead_rise_min = min(dead_rise_min, u2 - u1)
   let dead_rise_max = max(dead_rise_max, u2 - u1)
-  let ramp_gn_min = min(ramp_gn_min, t5 - t4)
-  let ramp_gn_max = max(ramp_gn_max, t5 - t4)
-  let ramp_gp_min = min(ramp_gp_min, u5 - u4)
-  let ramp_gp_max = max(ramp_gp_max, u5 - u4)
-  let off_gn_max = max(off_gn_max, u7 - u6)
-  let off_gp_max = max(off_gp_max, t7 - t6)
   let cy_lead_min = min(cy_lead_min, t1 - t3)
   let cx_lead_min = min(cx_lead_min, u1 - u3)
-  let cx_release_min = min(cx_release_min, (t8 - t9)/(t2 - t9 + 1e-15))
-  let cx_release_max = max(cx_release_max, (t8 - t9)/(t2 - t9 + 1e-15))
-  let cy_release_min = min(cy_release_min, (u8 - u9)/(u2 - u9 + 1e-15))
-  let cy_release_max = max(cy_release_max, (u8 - u9)/(u2 - u9 + 1e-15))
-  let fall_max = max(fall_max, t11 - t10)
-  let rise_max = max(rise_max, u11 - u10)
-  let delay_fall = max(delay_fall, t12 - t0)
-  let delay_rise = max(delay_rise, u12 - u0)
+
+  * ramps, releases and load edges, where the phase is long enough for them
+  let whole = 1
+  foreach name t4 t5 t6 t7 t8 t9 t10 t11 t12 u4 u5 u6 u7 u8 u9 u10 u11 u12
+    if $name < 0
+      let whole = 0
+    end
+  end
+  if whole > 0
+    let ramp_gn_min = min(ramp_gn_min, t5 - t4)
+    let ramp_gn_max = max(ramp_gn_max, t5 - t4)
+    let ramp_gp_min = min(ramp_gp_min, u5 - u4)
+    let ramp_gp_max = max(ramp_gp_max, u5 - u4)
+    let off_gn_max = max(off_gn_max, u7 - u6)
+    let off_gp_max = max(off_gp_max, t6 - t7)
+    let cx_release_min = min(cx_release_min, (t8 - t9)/(t2 - t9))
+    let cx_release_max = max(cx_release_max, (t8 - t9)/(t2 - t9))
+    let cy_release_min = min(cy_release_min, (u8 - u9)/(u2 - u9))
+    let cy_release_max = max(cy_release_max, (u8 - u9)/(u2 - u9))
+    let fall_max = max(fall_max, t11 - t10)
+    let rise_max = max(rise_max, u11 - u10)
+    let delay_fall = max(delay_fall, t12 - t0)
+    let delay_rise = max(delay_rise, u12 - u0)
+  else
+    let partial = partial + 1
+    if duty = 50
+      let missing = missing + 1
+    end
+  end
   let k = k + 1
 end
 
@@ -191,14 +215,14 @@ let peak_clamps = max(pair_peak(v(cx), vx, v(vmid)), pair_peak(v(cy), vy, v(vmid
 let segment_peak_v = max(max(max(peak_mn1, peak_mn2), max(peak_mp2, peak_mp1)), peak_clamps)
 
 * SUPPLY CURRENTS OVER THE MEASURED PERIODS
-let t_from = tfirst + first*period
-let t_to = tfirst + (first + 4)*period
+let t_from = tfirst + period
+let t_to = tfirst + 5*period
 meas tran i_vddh avg i(vvddh) from=$&t_from to=$&t_to
 meas tran i_vmid avg i(vvmid) from=$&t_from to=$&t_to
 meas tran i_vdd avg i(vvdd) from=$&t_from to=$&t_to
 
 if missing > 0
-  echo "error: $&missing crossings not found in the measured periods"
+  echo "error: $&missing edges of the measured periods lack a crossing that they must have"
 else
   let dead_fall_ps = dead_fall_min*1e12
   let dead_fall_max_ps = dead_fall_max*1e12
@@ -219,10 +243,17 @@ else
   let vddh_ma = -i_vddh*1e3
   let vmid_ma = -i_vmid*1e3
   let vdd_ma = -i_vdd*1e3
-  foreach name dead_fall_ps dead_fall_max_ps dead_rise_ps dead_rise_max_ps ramp_gn_ps ramp_gn_max_ps ramp_gp_ps ramp_gp_max_ps off_gn_ps off_gp_ps cx_lead_ps cy_lead_ps cx_release_min cx_release_max cy_release_min cy_release_max rise_ps fall_ps delay_rise_ps delay_fall_ps segment_peak_v vddh_ma vmid_ma vdd_ma
+  foreach name dead_fall_ps dead_fall_max_ps dead_rise_ps dead_rise_max_ps cx_lead_ps cy_lead_ps segment_peak_v vddh_ma vmid_ma vdd_ma
     let value = $name
     echo "$name = $&value"
   end
+  if partial < 4
+    foreach name ramp_gn_ps ramp_gn_max_ps ramp_gp_ps ramp_gp_max_ps off_gn_ps off_gp_ps cx_release_min cx_release_max cy_release_min cy_release_max rise_ps fall_ps delay_rise_ps delay_fall_ps
+      let value = $name
+      echo "$name = $&value"
+    end
+  end
+  echo "partial_periods = $&partial"
 end
 .endc
 .end
