@@ -2,12 +2,18 @@
 
 * Lengths are the layout minimum (Gat.a3, Gat.a4). Every device sees at most VMID, 2.83 V.
 
-* SP GATE
-* sp = NAND(q, en), so a parked segment holds sp at VMID and its gp high
-xsn1 sb q s12 vss sg13_hv_nmos w=8u l=0.45u ng=2
-xsn2 s12 en vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-xsp1 sb q vmid vmid sg13_hv_pmos w=10u l=0.4u ng=2
-xsp2 sb en vmid vmid sg13_hv_pmos w=10u l=0.4u ng=2
+* INPUT GATE
+* The first stage is small, since q comes from the level shifter's slow pull-down and must fall
+* through a 400 ps pulse. Two inverters then give sb the drive that its fan-out needs.
+* sb = NAND(q, en), so a parked segment holds sp at VMID and its gp high.
+xsn1 sa q s12 vss sg13_hv_nmos w=6u l=0.45u ng=2
+xsn2 s12 en vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+xsp1 sa q vmid vmid sg13_hv_pmos w=16u l=0.4u ng=4
+xsp2 sa en vmid vmid sg13_hv_pmos w=6u l=0.4u
+xs0n s0 sa vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xs0p s0 sa vmid vmid sg13_hv_pmos w=20u l=0.4u ng=4
+xsbn sb s0 vss vss sg13_hv_nmos w=24u l=0.45u ng=4
+xsbp sb s0 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
 
 * SP CHAIN
 * The coupling capacitor in series with x's gates puts about 0.55 pF on sp, so the last stage is
