@@ -1,10 +1,10 @@
 .subckt high_shifter sp gp cy vmid vddh vss
 
-* Lengths are the layout minimum (Gat.a3, Gat.a4) except where a comment says otherwise. Every
-* device sees at most VDDH - VMID plus coupling kicks of 0.3 V, which is 3.1 V at VDDH 5.5 V.
+* Lengths are the layout minimum (Gat.a3, Gat.a4) except where a comment says otherwise. Wide
+* devices use fingers of about 5 um, as in the stack.
 
 * COUPLING
-xcb x sp cap_cmim w=30u l=30u m=4                        ; 5.4 pF: nine times x's own 0.6 pF, x moves 89 % of sp
+xcb x sp cap_cmim w=30u l=45u m=4                        ; 8.1 pF against about 1.3 pF on x, x moves 86 % of sp
 
 * DIVIDER
 xrtop vddh x vss rhigh w=0.5u l=185u                     ; 390 kohm at fast_hot, 600 kohm typical
@@ -14,41 +14,65 @@ xrbot x vmid vss rhigh w=0.5u l=185u                     ; 390 kohm at fast_hot,
 xkin xk x vmid vss sg13_hv_nmos w=2u l=0.45u             ; xk follows x within 0.25 ns
 xkip xk x vddh vddh sg13_hv_pmos w=4u l=0.4u             ; xk follows x within 0.25 ns
 xkfn x xk vmid vss sg13_hv_nmos w=1.5u l=0.45u           ; 28 times the divider current or more
-xkfp x xk vddh vddh sg13_hv_pmos w=3u l=0.4u             ; holds x against the coupling current once released
+xkfp x xk vddh vddh sg13_hv_pmos w=3u l=0.4u             ; holds x against the ramp's coupling current once released
 xkcn vmid xk vmid vss sg13_hv_nmos w=3u l=2u             ; MOS capacitor, keeps the kick from x on xk under 0.3 V
 xkcp vddh xk vddh vddh sg13_hv_pmos w=3u l=2u            ; MOS capacitor, keeps the kick from x on xk under 0.3 V
 
-* START-UP
-* st stays at VMID from power-up until x is high and VDDH - VMID has passed about 1 V. While it
-* does, xsup holds x high and sd keeps ng from rising, so gp stays high through the ramp.
-xsan st sd vmid vss sg13_hv_nmos w=2u l=0.45u            ; wins the power-up race, st low
-xsap st sd vddh vddh sg13_hv_pmos w=1u l=1u              ; weak, st rises only after release
-xsbn sd st vmid vss sg13_hv_nmos w=0.6u l=0.45u          ; minimum
-xsbp sd st vddh vddh sg13_hv_pmos w=0.6u l=0.4u          ; sets the release level against the stack below
-xsrn sd x sr vss sg13_hv_nmos w=1u l=0.45u               ; stacked, releases at 0.9 to 1.3 V across the domain
-xsro sr x vmid vss sg13_hv_nmos w=1u l=0.45u             ; stacked, releases at 0.9 to 1.3 V across the domain
-xsup x st vddh vddh sg13_hv_pmos w=16u l=0.4u ng=2       ; 60 uA at 1 V across the domain, four times the ramp current of xcb
+* START-UP LATCH
+* The capacitors set the power-up state (sa at VMID, sd at VDDH) whatever the ramp, and every
+* latch device has 2 um2 or more of gate. The stack xsrn/xsro releases the latch once x is high
+* and the domain has passed about 1.3 V.
+xsan sa sd vmid vss sg13_hv_nmos w=2u l=1u               ; holds sa at VMID until release
+xsap sa sd vddh vddh sg13_hv_pmos w=4u l=0.5u            ; lifts sa within 1 ns of release
+xsbn sd sa vmid vss sg13_hv_nmos w=4u l=0.5u             ; holds sd low once released, against the data on x
+xsbp sd sa vddh vddh sg13_hv_pmos w=1u l=2u              ; weak, a twentieth of the release stack
+xsrn sd x sr vss sg13_hv_nmos w=6u l=0.5u                ; release stack, 3 um2 each
+xsro sr x vmid vss sg13_hv_nmos w=6u l=0.5u              ; release stack, 3 um2 each
+xcsa sa vmid cap_cmim w=6u l=6u                          ; 54 fF, sa powers up at VMID
+xcsd vddh sd cap_cmim w=6u l=6u                          ; 54 fF, sd powers up at VDDH
+
+* START-UP PULL-UPS
+* st follows sa through about 4 ns, so xsup keeps pulling x up to the end of a fast ramp even
+* when the latch released halfway through it.
+xrst sa st vss rhigh w=0.5u l=3.7u                       ; 10 kohm
+xcst st vmid cap_cmim w=20u l=20u                        ; 0.6 pF, with the gate of xsup about 4 ns
+xsup x st vddh vddh sg13_hv_pmos w=200u l=0.4u ng=40     ; carries the coupling current of a 10 ns ramp, 2 to 3 mA
+xgps gp st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps mp1 off while the domain is under 1 V
+xcys cy st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps the y clamps on through the ramp
+
+* START-UP GATING
+* se is high until release. It cuts the pull-up of pg, so neither pg nor the RC nodes behind it
+* can rise while x is still low in a fast ramp.
+xsen se sa vmid vss sg13_hv_nmos w=20u l=0.45u ng=4      ; discharges the gate of xpge within 2 ns of release
+xsep se sa vddh vddh sg13_hv_pmos w=2u l=0.4u            ; holds se high until release
+xpge pe se vddh vddh sg13_hv_pmos w=1000u l=0.4u ng=200  ; three times xpgp, so the gating costs pg little rise time
+xpgs pg se vmid vss sg13_hv_nmos w=4u l=0.45u            ; holds pg low until release
+xngs ng se vmid vss sg13_hv_nmos w=4u l=0.45u            ; holds ng low until release
+xcns cn se vmid vss sg13_hv_nmos w=4u l=0.45u            ; holds cn low until release
 
 * PULL-UP GATE
-xpgn pg x vmid vss sg13_hv_nmos w=36u l=0.45u ng=4       ; pg falls in about 100 ps into xp4 and the cy driver
-xpgp pg x vddh vddh sg13_hv_pmos w=70u l=0.4u ng=8       ; pg rises, xp4 off, before ng turns xn4 on
+xpgp pg x pe vddh sg13_hv_pmos w=350u l=0.4u ng=70       ; pg rises in 60 to 150 ps and feeds the two RC delays
+xpgn pg x vmid vss sg13_hv_nmos w=120u l=0.45u ng=24     ; pg falls in 50 to 100 ps into xp4 and xcyp
 
 * DEAD TIME
-xrd x xd vss rppd w=1u l=2u                              ; 0.5 kohm into xngq and xngd, about 80 ps
+* ng is pg through rppd into the gates of xn4 and xp5, about 240 ohm and 0.75 pF. xn4 conducts
+* once ng passes its threshold, so the dead time is that RC and not a chain of gates.
+xrn pg ng vss rppd w=10u l=9u                            ; 240 ohm, dead time 100 to 160 ps over the corners
+xngn ng x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties ng as x rises, xn4 off before xp4 on
 
-* PULL-DOWN GATE
-xngn ng x vmid vss sg13_hv_nmos w=50u l=0.45u ng=6       ; ng falls before pg, xn4 off before xp4 on
-xnge ne sd vddh vddh sg13_hv_pmos w=240u l=0.4u ng=30    ; start-up enable, wide so that it costs the ng edge little
-xngp nr x ne vddh sg13_hv_pmos w=66u l=0.4u ng=8         ; ng rises in about 100 ps, gp fall 150 ps at slow_cold
-xngq ng xd nr vddh sg13_hv_pmos w=66u l=0.4u ng=8        ; ng rises in about 100 ps, gp fall 150 ps at slow_cold
-xngd ng xd vmid vss sg13_hv_nmos w=10u l=0.45u ng=2      ; holds ng at VMID through the dead time
+* CLAMP RELEASE
+* cn is the same RC with a shorter resistor, so cy falls with the first half of gp's turn-on.
+xrc pg cn vss rppd w=10u l=6u                            ; 160 ohm, cy's 50 % between gp's 10 % and 50 % points
+xcnn cn x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties cn as x rises, xcyn off before xcyp on
 
 * GP DRIVER
-xp4 gp pg vddh vddh sg13_hv_pmos w=160u l=0.4u ng=20     ; gp rise 125 ps at slow_cold into 0.6 pF
-xp5 gp ng vddh vddh sg13_hv_pmos w=20u l=0.4u ng=2       ; holds gp at VDDH through the dead time
-xn4 gp ng vmid vss sg13_hv_nmos w=120u l=0.45u ng=16     ; gp fall 150 ps at slow_cold into 0.6 pF
+xp4 gp pg vddh vddh sg13_hv_pmos w=150u l=0.4u ng=30     ; gp rise 90 to 140 ps into one segment
+xp5 gp ng vddh vddh sg13_hv_pmos w=40u l=0.4u ng=8       ; holds gp through the dead time, and helps its rise
+xn4 gd ng vmid vss sg13_hv_nmos w=300u l=0.45u ng=60     ; wide, so that xrg and not xn4 sets the ramp
+xrg gp gd vss rppd w=10u l=3u                            ; 85 ohm, turn-on ramp 150 to 195 ps with mp1's Miller charge
 
 * CY DRIVER
-xcyn cy pg vmid vss sg13_hv_nmos w=40u l=0.45u ng=6      ; cy falls as fast as it rises into 0.25 pF
-xcyp cy pg vddh vddh sg13_hv_pmos w=40u l=0.4u ng=6      ; cy rises just after gp
+* Slices 0 and 1 each drive half of the eight y clamps, about 1.4 pF.
+xcyp cy pg vddh vddh sg13_hv_pmos w=300u l=0.4u ng=60    ; cy's 50 % 15 to 40 ps ahead of gp's
+xcyn cy cn vmid vss sg13_hv_nmos w=250u l=0.45u ng=50    ; cy falls in 60 to 100 ps into four clamps
 .ends high_shifter
