@@ -21,7 +21,7 @@ xkcp vddh xk vddh vddh sg13_hv_pmos w=3u l=2u            ; MOS capacitor, keeps 
 * START-UP LATCH
 * The capacitors set the power-up state (sa at VMID, sd at VDDH) whatever the ramp, and every
 * latch device has 2 um2 or more of gate. The stack xsrn/xsro releases the latch once x is high
-* and the domain has passed about 1.3 V.
+* and the domain has passed about 1 V.
 xsan sa sd vmid vss sg13_hv_nmos w=2u l=1u               ; holds sa at VMID until release
 xsap sa sd vddh vddh sg13_hv_pmos w=4u l=0.5u            ; lifts sa within 1 ns of release
 xsbn sd sa vmid vss sg13_hv_nmos w=4u l=0.5u             ; holds sd low once released, against the data on x
@@ -32,11 +32,11 @@ xcsa sa vmid cap_cmim w=6u l=6u                          ; 54 fF, sa powers up a
 xcsd vddh sd cap_cmim w=6u l=6u                          ; 54 fF, sd powers up at VDDH
 
 * START-UP PULL-UPS
-* st follows sa through about 4 ns, so xsup keeps pulling x up to the end of a fast ramp even
-* when the latch released halfway through it.
+* st follows sa with a time constant of about 10 ns, so xsup keeps pulling x up to the end of a
+* fast ramp even when the latch released halfway through it.
 xrst sa st vss rhigh w=0.5u l=3.7u                       ; 10 kohm
-xcst st vmid cap_cmim w=20u l=20u                        ; 0.6 pF, with the gate of xsup about 4 ns
-xsup x st vddh vddh sg13_hv_pmos w=200u l=0.4u ng=40     ; carries the coupling current of a 10 ns ramp, 2 to 3 mA
+xcst st vmid cap_cmim w=20u l=20u                        ; 0.6 pF, about 1 pF with the gate of xsup
+xsup x st vddh vddh sg13_hv_pmos w=200u l=0.4u ng=40     ; carries the coupling current of a 10 ns ramp, about 2 mA
 xgps gp st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps mp1 off while the domain is under 1 V
 xcys cy st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps the y clamps on through the ramp
 
@@ -51,8 +51,8 @@ xngs ng se vmid vss sg13_hv_nmos w=4u l=0.45u            ; holds ng low until re
 xcns cn se vmid vss sg13_hv_nmos w=4u l=0.45u            ; holds cn low until release
 
 * PULL-UP GATE
-xpgp pg x pe vddh sg13_hv_pmos w=350u l=0.4u ng=70       ; pg rises in 60 to 150 ps and feeds the two RC delays
-xpgn pg x vmid vss sg13_hv_nmos w=120u l=0.45u ng=24     ; pg falls in 50 to 100 ps into xp4 and xcyp
+xpgp pg x pe vddh sg13_hv_pmos w=350u l=0.4u ng=70       ; pg rises in 60 to 170 ps and feeds the two RC delays
+xpgn pg x vmid vss sg13_hv_nmos w=120u l=0.45u ng=24     ; pg falls in 70 to 130 ps into xp4 and xcyp
 
 * DEAD TIME
 * ng is pg through rppd into the gates of xn4 and xp5, about 240 ohm and 0.75 pF. xn4 conducts
@@ -66,13 +66,13 @@ xrc pg cn vss rppd w=10u l=6u                            ; 160 ohm, cy's 50 % be
 xcnn cn x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties cn as x rises, xcyn off before xcyp on
 
 * GP DRIVER
-xp4 gp pg vddh vddh sg13_hv_pmos w=150u l=0.4u ng=30     ; gp rise 90 to 140 ps into one segment
+xp4 gp pg vddh vddh sg13_hv_pmos w=150u l=0.4u ng=30     ; gp rise 90 to 150 ps into one segment
 xp5 gp ng vddh vddh sg13_hv_pmos w=40u l=0.4u ng=8       ; holds gp through the dead time, and helps its rise
 xn4 gd ng vmid vss sg13_hv_nmos w=300u l=0.45u ng=60     ; wide, so that xrg and not xn4 sets the ramp
-xrg gp gd vss rppd w=10u l=3u                            ; 85 ohm, turn-on ramp 150 to 195 ps with mp1's Miller charge
+xrg gp gd vss rppd w=10u l=3u                            ; 85 ohm, turn-on ramp 148 to 200 ps with mp1's Miller charge
 
 * CY DRIVER
 * Slices 0 and 1 each drive half of the eight y clamps, about 1.4 pF.
-xcyp cy pg vddh vddh sg13_hv_pmos w=300u l=0.4u ng=60    ; cy's 50 % 15 to 40 ps ahead of gp's
-xcyn cy cn vmid vss sg13_hv_nmos w=250u l=0.45u ng=50    ; cy falls in 60 to 100 ps into four clamps
+xcyp cy pg vddh vddh sg13_hv_pmos w=300u l=0.4u ng=60    ; cy's 50 % 10 to 30 ps ahead of gp's
+xcyn cy cn vmid vss sg13_hv_nmos w=250u l=0.45u ng=50    ; cy's 50 % 30 to 60 ps after gp's 10 % point
 .ends high_shifter

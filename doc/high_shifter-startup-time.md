@@ -1,0 +1,26 @@
+# High-side shifter: bounded start-up
+
+- **Seen:** with the top level's 20 ns supply ramp at slow, the start-up latch released 30 to
+  50 ns into the run, and the decks measured a dead high side.
+- **Cause:** xsup (16 um) gives a few hundred uA at slow while the domain is under 2 V, and a
+  20 ns ramp drags x down with about 1 mA through xcb, so x was still low at the end of the ramp
+  and took tens of ns to come up. The latch itself was set by a ratio of devices under 1 um2.
+- **Fix:** the latch sa/sd now powers up through two 54 fF cap_cmim and has 2 um2 or more in every
+  device. xsup is 200 um, and its gate st follows the latch through about 10 ns, so it keeps
+  pulling x up to the end of a fast ramp. The start-up signal se cuts pg's pull-up, which keeps
+  the switch, the clamp driver and pg itself low until release. hs_startup gives 1.4 to 2.3 ns
+  after the supplies settle, at every corner, for ramps of 10 ns and 1 us, and at most 4.2 ns
+  over 20 mismatch samples at slow, slow_cold and fast_hot.
+- **Still open:** after a 10 ns ramp at slow, xsup lets go about 6 ns after the supplies settle,
+  and the delays take some 20 ns more to settle (design note). A buffer between st and xsup
+  with a smaller xcst met settled delays at every corner but slow in a scratch copy of the
+  bench, and a release gated by a tap of the domain did not release at all at three corners.
+- **Failures on the way** (parametrised copy of the start-up bench):
+  1. Holding ng and cn low with NMOS against the RC from pg: below 1 V of domain those NMOS do
+     not conduct, the 300 um switch pulled gp to VMID and mp1 saw 0.9 V in a 1 us ramp.
+  2. A PMOS between pg and the RC resistors, gated by the latch: its source is pg, so it only
+     conducts once pg is a threshold above VMID, and D_on - D_off grew to 199 to 343 ps.
+  3. The latch node sd driving the gating devices directly (0.2 pF of gates): the latch powered
+     up halfway, sa and sd both near mid-domain, in a 10 ns ramp at slow. se now buffers it.
+  4. A transmission gate in place of 2: no threshold, but its 400 um of gates on the latch slowed
+     the release to 11.9 ns at slow.
