@@ -136,7 +136,10 @@ signoff/ocostack.toml hs_startup` with the same corners.
 | fast | 120 (110-133) | 220-230 | 100-110 | 148-150 | 90 | 10 | 29 / 30 | -0.04 / +0.07 | 3.00 |
 | fast_hot | 153 (140-180) | 257-264 | 104-111 | 160-165 | 120 | 10 | 40 / 29 | -0.04 / +0.09 | 2.97 |
 
-All times in ps. errors is 0 in every run. The longest D_off at each corner is the first rising
+All times in ps. errors is 0 in every run. Over 20 fixed-seed mismatch samples at slow_cold (the
+slow_cold run deck of the hs bench with the kit's mismatch libraries and seeds 1 to 20, run with
+ngspice outside signoff, since no hs row has samples) the dead time spans 127 to 133 ps at its
+least and 148 to 154 ps at its most, one sigma 1.3 ps, and D_off has a sigma of 0.8 ps. The longest D_off at each corner is the first rising
 edge after the 10 us low hold, where the keeper has pulled x down to VMID and the coupled edge
 leaves x 14 % short of VDDH. Without that edge D_off spreads by 20 to 40 ps.
 
@@ -208,10 +211,11 @@ hs_startup_mc (20 samples at slow, slow_cold and fast_hot).
   strong.
 - gn's turn-off should follow sp's fall by the mean D_off above (120 ps at fast to 235 ps at
   slow), so that the dead time at the rising output is D_on - D_off.
-- Only slices 0 and 1 need the cy driver. In slices 2 to 7 xcyp, xcyn, xrc and xcnn switch their
-  own capacitance for nothing.
-- A clamp-owning slice takes 5.6 mA from VDDH at 500 MHz and typical, and returns nearly all of
-  it into VMID, 13.9 mW in all. About 1.8 mA of that is the four clamps.
+- A clamp-owning slice takes 5.6 mA from VDDH at 500 MHz and typical, and returns 5.6 mA into
+  VMID, 13.9 mW in all. With cy open, as in slices 2 to 7, it takes 4.3 mA (10.7 mW), and with
+  the cy driver (xcyp, xcyn, xrc, xcnn, xcns, xcys) removed 2.6 mA (6.4 mW). Eight slices of this
+  cell take about 92 mW, and 66 mW if slices 2 to 7 used a copy without the cy driver. These
+  three figures are from a scratch copy of the hs bench at typical, 500 MHz.
 - Start-up ends 1.4 to 2.3 ns after the supplies settle, so a top-level deck with a 20 ns ramp may
   measure from 25 ns on.
 
