@@ -34,7 +34,7 @@ vdata data 0 pwl(
 
 * SP DRIVER
 * Stand-in for the last sp stage of low_driver, sized for edges of about 100 ps into this
-* block's 1.2 pF. sp is the inverse of the data.
+* block's 1.1 pF. sp is the inverse of the data.
 edata datadrive 0 data 0 {vm}
 rdata datadrive dg 50
 xdrn spd dg 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
@@ -47,8 +47,9 @@ xdut sp gp cy vmid_dut vddh_dut 0 high_shifter
 * SEGMENT
 * One segment with an eighth of the load, as in the stack bench, so that gp carries mp1 with the
 * Miller charge of its real drain swing. gn and cx follow the data goff later, as ramps of 100 ps
-* at turn-off and 150 ps at turn-on, and gn's turn-on comes 100 ps after gp's turn-off edge.
-* Low pulses shorter than 350 ps are dropped, as a low side with that dead time would drop them.
+* at turn-off and 150 ps at turn-on, and gn turns on a further 100 ps later, which stands for the
+* low side's own dead time. Low pulses shorter than 350 ps are dropped, as a low side with that
+* dead time would drop them.
 vgn gnsource 0 pwl(
 + 0 0 1u {vm} {1200n+goff} {vm} {1200n+goff+125p} 0
 + {1201n+goff+100p} 0 {1201n+goff+100p+187p} {vm} {1202n+goff} {vm} {1202n+goff+125p} 0
