@@ -26,31 +26,34 @@ xbuffer in run fast a ab f fb vdd 0 input_buffer
 xenable f fb en enb vmid 0 level_shifter
 
 * SLICES
-* cells/slice.sp eight times over. Slices 0 and 1 run from en = VMID and own cx and cy.
+* cells/slice.sp eight times over. Slices 0 and 1 run from en = VMID and drive cx and cy through
+* their clamp_lines, as in cells/ocostack.sp.
 xshift0 a ab q0 qb0 vmid 0 level_shifter
-xlow0 q0 qb0 vmid gn0 sp0 cx vmid 0 low_driver
-xhigh0 sp0 gp0 cy vmid vddh 0 high_shifter
+xlow0 q0 vmid gn0 sp0 ucx0 dcx0 vmid 0 low_driver
+xhigh0 sp0 gp0 pg0 cn0 st0 vmid vddh 0 high_shifter
 xshift1 a ab q1 qb1 vmid 0 level_shifter
-xlow1 q1 qb1 vmid gn1 sp1 cx vmid 0 low_driver
-xhigh1 sp1 gp1 cy vmid vddh 0 high_shifter
+xlow1 q1 vmid gn1 sp1 ucx1 dcx1 vmid 0 low_driver
+xhigh1 sp1 gp1 pg1 cn1 st1 vmid vddh 0 high_shifter
 xshift2 a ab q2 qb2 vmid 0 level_shifter
-xlow2 q2 qb2 en gn2 sp2 cx2 vmid 0 low_driver
-xhigh2 sp2 gp2 cy2 vmid vddh 0 high_shifter
+xlow2 q2 en gn2 sp2 ucx2 dcx2 vmid 0 low_driver
+xhigh2 sp2 gp2 pg2 cn2 st2 vmid vddh 0 high_shifter
 xshift3 a ab q3 qb3 vmid 0 level_shifter
-xlow3 q3 qb3 en gn3 sp3 cx3 vmid 0 low_driver
-xhigh3 sp3 gp3 cy3 vmid vddh 0 high_shifter
+xlow3 q3 en gn3 sp3 ucx3 dcx3 vmid 0 low_driver
+xhigh3 sp3 gp3 pg3 cn3 st3 vmid vddh 0 high_shifter
 xshift4 a ab q4 qb4 vmid 0 level_shifter
-xlow4 q4 qb4 en gn4 sp4 cx4 vmid 0 low_driver
-xhigh4 sp4 gp4 cy4 vmid vddh 0 high_shifter
+xlow4 q4 en gn4 sp4 ucx4 dcx4 vmid 0 low_driver
+xhigh4 sp4 gp4 pg4 cn4 st4 vmid vddh 0 high_shifter
 xshift5 a ab q5 qb5 vmid 0 level_shifter
-xlow5 q5 qb5 en gn5 sp5 cx5 vmid 0 low_driver
-xhigh5 sp5 gp5 cy5 vmid vddh 0 high_shifter
+xlow5 q5 en gn5 sp5 ucx5 dcx5 vmid 0 low_driver
+xhigh5 sp5 gp5 pg5 cn5 st5 vmid vddh 0 high_shifter
 xshift6 a ab q6 qb6 vmid 0 level_shifter
-xlow6 q6 qb6 en gn6 sp6 cx6 vmid 0 low_driver
-xhigh6 sp6 gp6 cy6 vmid vddh 0 high_shifter
+xlow6 q6 en gn6 sp6 ucx6 dcx6 vmid 0 low_driver
+xhigh6 sp6 gp6 pg6 cn6 st6 vmid vddh 0 high_shifter
 xshift7 a ab q7 qb7 vmid 0 level_shifter
-xlow7 q7 qb7 en gn7 sp7 cx7 vmid 0 low_driver
-xhigh7 sp7 gp7 cy7 vmid vddh 0 high_shifter
+xlow7 q7 en gn7 sp7 ucx7 dcx7 vmid 0 low_driver
+xhigh7 sp7 gp7 pg7 cn7 st7 vmid vddh 0 high_shifter
+xcl0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
+xcl1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh 0 clamp_lines
 
 * SLICE WIRE LOADS
 xwq0 q0 0 cparasitic c=5f
@@ -116,6 +119,7 @@ xwout out 0 cparasitic c=30f
 .probe i(xshift0) i(xshift1) i(xshift2) i(xshift3) i(xshift4) i(xshift5) i(xshift6) i(xshift7)
 .probe i(xlow0) i(xlow1) i(xlow2) i(xlow3) i(xlow4) i(xlow5) i(xlow6) i(xlow7)
 .probe i(xhigh0) i(xhigh1) i(xhigh2) i(xhigh3) i(xhigh4) i(xhigh5) i(xhigh6) i(xhigh7)
+.probe i(xcl0) i(xcl1)
 
 * Half a period past the window, where the last edge window can end
 .tran 5p {settle + 2.5/freq} 0 20p uic
@@ -126,16 +130,18 @@ xwout out 0 cparasitic c=30f
 .save xdmid#branch xdhigh#branch xdvdd#branch
 .save xshift0:vmid#branch xshift1:vmid#branch xshift2:vmid#branch xshift3:vmid#branch
 .save xshift4:vmid#branch xshift5:vmid#branch xshift6:vmid#branch xshift7:vmid#branch
-.save xlow0:vmid#branch xlow0:gn#branch xlow0:sp#branch xlow0:cx#branch
-.save xlow1:vmid#branch xlow1:gn#branch xlow1:sp#branch xlow1:cx#branch
+.save xlow0:vmid#branch xlow0:gn#branch xlow0:sp#branch
+.save xlow1:vmid#branch xlow1:gn#branch xlow1:sp#branch
 .save xlow2:vmid#branch xlow2:gn#branch xlow2:sp#branch
 .save xlow3:vmid#branch xlow3:gn#branch xlow3:sp#branch
 .save xlow4:vmid#branch xlow4:gn#branch xlow4:sp#branch
 .save xlow5:vmid#branch xlow5:gn#branch xlow5:sp#branch
 .save xlow6:vmid#branch xlow6:gn#branch xlow6:sp#branch
 .save xlow7:vmid#branch xlow7:gn#branch xlow7:sp#branch
-.save xhigh0:vmid#branch xhigh0:vddh#branch xhigh0:gp#branch xhigh0:cy#branch
-.save xhigh1:vmid#branch xhigh1:vddh#branch xhigh1:gp#branch xhigh1:cy#branch
+.save xhigh0:vmid#branch xhigh0:vddh#branch xhigh0:gp#branch
+.save xhigh1:vmid#branch xhigh1:vddh#branch xhigh1:gp#branch
+.save xcl0:vmid#branch xcl0:vddh#branch xcl0:cx#branch xcl0:cy#branch
+.save xcl1:vmid#branch xcl1:vddh#branch xcl1:cx#branch xcl1:cy#branch
 .save xhigh2:vmid#branch xhigh2:vddh#branch xhigh2:gp#branch
 .save xhigh3:vmid#branch xhigh3:vddh#branch xhigh3:gp#branch
 .save xhigh4:vmid#branch xhigh4:vddh#branch xhigh4:gp#branch
@@ -273,6 +279,8 @@ let p_high_owner_vmid = 0*v(vmid)
 let p_high_owner_vddh = 0*v(vmid)
 let p_high_other_vmid = 0*v(vmid)
 let p_high_other_vddh = 0*v(vmid)
+let p_clamp_vmid = v(vmid)*(xcl0:vmid#branch + xcl1:vmid#branch)
+let p_clamp_vddh = v(vddh)*(xcl0:vddh#branch + xcl1:vddh#branch)
 foreach k 0 1 2 3 4 5 6 7
   let p_shifters_vmid = p_shifters_vmid + v(vmid)*xshift{$k}:vmid#branch
 end
@@ -297,7 +305,7 @@ let p_supply_vdd = -v(vdd)*i(vvdd)
 let p_supply_vmid = -v(vmid_src)*i(vvmid)
 let p_supply_vddh = -v(vddh)*i(vvddh)
 
-foreach name p_buffer_vdd p_shifters_vmid p_low_owner_vmid p_low_other_vmid p_high_owner_vmid p_high_owner_vddh p_high_other_vmid p_high_other_vddh p_bias_vddh p_stack_vddh p_stack_vmid p_decoupling_vdd p_decoupling_vmid p_decoupling_vddh p_vmid_feed p_supply_vdd p_supply_vmid p_supply_vddh
+foreach name p_buffer_vdd p_shifters_vmid p_low_owner_vmid p_low_other_vmid p_high_owner_vmid p_high_owner_vddh p_high_other_vmid p_high_other_vddh p_clamp_vmid p_clamp_vddh p_bias_vddh p_stack_vddh p_stack_vmid p_decoupling_vdd p_decoupling_vmid p_decoupling_vddh p_vmid_feed p_supply_vdd p_supply_vmid p_supply_vddh
   let result = -1e30
   meas tran result avg $name from=$&t0 to=$&t1
   if result < -1e29
@@ -308,6 +316,7 @@ foreach name p_buffer_vdd p_shifters_vmid p_low_owner_vmid p_low_other_vmid p_hi
 end
 let group_sum = mw_p_buffer_vdd + mw_p_shifters_vmid + mw_p_low_owner_vmid + mw_p_low_other_vmid
 let group_sum = group_sum + mw_p_high_owner_vmid + mw_p_high_owner_vddh + mw_p_high_other_vmid + mw_p_high_other_vddh
+let group_sum = group_sum + mw_p_clamp_vmid + mw_p_clamp_vddh
 let group_sum = group_sum + mw_p_bias_vddh + mw_p_stack_vddh + mw_p_stack_vmid
 let group_sum = group_sum + mw_p_decoupling_vdd + mw_p_decoupling_vmid + mw_p_decoupling_vddh + mw_p_vmid_feed
 let supply_total = mw_p_supply_vdd + mw_p_supply_vmid + mw_p_supply_vddh
@@ -324,8 +333,8 @@ end
 let out_gn = 0*v(vmid)
 let out_sp = 0*v(vmid)
 let out_gp = 0*v(vmid)
-let out_cx = -(xlow0:cx#branch + xlow1:cx#branch)
-let out_cy = -(xhigh0:cy#branch + xhigh1:cy#branch)
+let out_cx = -(xcl0:cx#branch + xcl1:cx#branch)
+let out_cy = -(xcl0:cy#branch + xcl1:cy#branch)
 foreach k 0 1 2 3 4 5 6 7
   let out_gn = out_gn - xlow{$k}:gn#branch
   let out_sp = out_sp - xlow{$k}:sp#branch
@@ -428,9 +437,8 @@ let sp_mw = q_sp*vmid_v*freq*1e3
 let cx_mw = q_cx*vmid_v*freq*1e3
 let gp_mw = q_gp*(vddh_v - vmid_v)*freq*1e3
 let cy_mw = q_cy*(vddh_v - vmid_v)*freq*1e3
-let chains_mw = low_owner_mw + low_other_mw + high_owner_mw + high_other_mw - gn_mw - sp_mw - cx_mw - gp_mw - cy_mw
-let clamp_low_mw = low_owner_mw - low_other_mw/3
-let clamp_high_mw = high_owner_mw - high_other_mw/3
+let clamp_mw = mw_p_clamp_vmid + mw_p_clamp_vddh
+let chains_mw = low_owner_mw + low_other_mw + high_owner_mw + high_other_mw + clamp_mw - gn_mw - sp_mw - cx_mw - gp_mw - cy_mw
 let c_load_pf = q_out_rise/vddh_v*1e12
 let c_load_fall_pf = q_out_fall/vddh_v*1e12
 let c_drains_pf = q_drains_rise/vddh_v*1e12
@@ -484,8 +492,9 @@ echo "gp_mw = $&gp_mw"
 echo "cx_mw = $&cx_mw"
 echo "cy_mw = $&cy_mw"
 echo "chains_mw = $&chains_mw"
-echo "clamp_low_mw = $&clamp_low_mw"
-echo "clamp_high_mw = $&clamp_high_mw"
+echo "clamp_vmid_mw = $&mw_p_clamp_vmid"
+echo "clamp_vddh_mw = $&mw_p_clamp_vddh"
+echo "clamp_mw = $&clamp_mw"
 echo "c_load_pf = $&c_load_pf"
 echo "c_load_fall_pf = $&c_load_fall_pf"
 echo "c_drains_pf = $&c_drains_pf"

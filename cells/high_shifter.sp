@@ -1,4 +1,4 @@
-.subckt high_shifter sp gp cy vmid vddh vss
+.subckt high_shifter sp gp pg cn st vmid vddh vss
 
 * Lengths are the layout minimum (Gat.a3, Gat.a4) except where a comment says otherwise. Wide
 * devices use fingers of about 5 um, as in the stack.
@@ -38,7 +38,6 @@ xrst sa st vss rhigh w=0.5u l=3.7u                       ; 10 kohm
 xcst st vmid cap_cmim w=20u l=20u                        ; 0.6 pF, about 1 pF with the gate of xsup
 xsup x st vddh vddh sg13_hv_pmos w=200u l=0.4u ng=40     ; carries the coupling current of a 10 ns ramp, about 2 mA
 xgps gp st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps mp1 off while the domain is under 1 V
-xcys cy st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps the y clamps on through the ramp
 
 * START-UP GATING
 * se is high until release. It cuts the pull-up of pg, so neither pg nor the RC nodes behind it
@@ -61,7 +60,8 @@ xrn pg ng vss rppd w=10u l=9u                            ; 240 ohm, dead time 10
 xngn ng x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties ng as x rises, xn4 off before xp4 on
 
 * CLAMP RELEASE
-* cn is the same RC with a shorter resistor, so cy falls with the first half of gp's turn-on.
+* cn is the same RC with a shorter resistor, so cy falls with the first half of gp's turn-on. pg,
+* cn and st leave the block for the y clamp line's driver in clamp_lines.
 xrc pg cn vss rppd w=10u l=6u                            ; 160 ohm, cy's 50 % between gp's 10 % and 50 % points
 xcnn cn x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties cn as x rises, xcyn off before xcyp on
 
@@ -71,8 +71,4 @@ xp5 gp ng vddh vddh sg13_hv_pmos w=40u l=0.4u ng=8       ; holds gp through the 
 xn4 gd ng vmid vss sg13_hv_nmos w=300u l=0.45u ng=60     ; wide, so that xrg and not xn4 sets the ramp
 xrg gp gd vss rppd w=10u l=3u                            ; 85 ohm, turn-on ramp 148 to 200 ps with mp1's Miller charge
 
-* CY DRIVER
-* Slices 0 and 1 each drive half of the eight y clamps, about 1.4 pF.
-xcyp cy pg vddh vddh sg13_hv_pmos w=300u l=0.4u ng=60    ; cy's 50 % 10 to 30 ps ahead of gp's
-xcyn cy cn vmid vss sg13_hv_nmos w=250u l=0.45u ng=50    ; cy's 50 % 30 to 60 ps after gp's 10 % point
 .ends high_shifter

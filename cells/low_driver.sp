@@ -1,4 +1,4 @@
-.subckt low_driver q qb en gn sp cx vmid vss
+.subckt low_driver q en gn sp ucx dcx vmid vss
 
 * Lengths are the layout minimum (Gat.a3, Gat.a4). Every device sees at most VMID, 2.83 V.
 
@@ -65,9 +65,11 @@ xgr gr gn vss rppd w=4u l=4.4u                                ; 290 ohm, 30-90 %
 xgd gn nd vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 xgh gn nu vss vss sg13_hv_nmos w=4u l=0.45u
 
-* CLAMP LINE
-* cx switches with gn from the same enables, on drivers of its own. It drives half of the eight x
-* clamps (about 1.2 pF) in slices 0 and 1 and nothing in the others.
-xcxu cx ucx vmid vmid sg13_hv_pmos w=200u l=0.4u ng=40
-xcxd cx dcx vss vss sg13_hv_nmos w=300u l=0.45u ng=60
+* CLAMP LINE BUFFERS
+* ucx and dcx switch with gn's enables and leave the block for the x clamp line's driver in
+* clamp_lines. Every slice keeps them, so that every gn sees the same load.
+xcun ucx u1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
+xcup ucx u1 vmid vmid sg13_hv_pmos w=80u l=0.4u ng=16
+xdcn dcx e1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
+xdcp dcx e1 vmid vmid sg13_hv_pmos w=150u l=0.4u ng=30
 .ends low_driver

@@ -3,16 +3,18 @@ xbuffer in run fast a ab f fb vdd vss input_buffer
 xenable f fb en enb vmid vss level_shifter
 
 * SLICES
-* Slices 0 and 1 always run and own the clamp lines. The others leave their clamp outputs
-* open, so a parked segment's clamps still follow the data.
-xs0 a ab vmid gn0 gp0 cx cy vmid vddh vss slice
-xs1 a ab vmid gn1 gp1 cx cy vmid vddh vss slice
-xs2 a ab en gn2 gp2 cx2 cy2 vmid vddh vss slice
-xs3 a ab en gn3 gp3 cx3 cy3 vmid vddh vss slice
-xs4 a ab en gn4 gp4 cx4 cy4 vmid vddh vss slice
-xs5 a ab en gn5 gp5 cx5 cy5 vmid vddh vss slice
-xs6 a ab en gn6 gp6 cx6 cy6 vmid vddh vss slice
-xs7 a ab en gn7 gp7 cx7 cy7 vmid vddh vss slice
+* Slices 0 and 1 always run and drive the clamp lines, each through its own clamp_lines. The
+* others have no clamp line drivers, so a parked segment's clamps still follow the data.
+xs0 a ab vmid gn0 gp0 ucx0 dcx0 pg0 cn0 st0 vmid vddh vss slice
+xs1 a ab vmid gn1 gp1 ucx1 dcx1 pg1 cn1 st1 vmid vddh vss slice
+xs2 a ab en gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh vss slice
+xs3 a ab en gn3 gp3 ucx3 dcx3 pg3 cn3 st3 vmid vddh vss slice
+xs4 a ab en gn4 gp4 ucx4 dcx4 pg4 cn4 st4 vmid vddh vss slice
+xs5 a ab en gn5 gp5 ucx5 dcx5 pg5 cn5 st5 vmid vddh vss slice
+xs6 a ab en gn6 gp6 ucx6 dcx6 pg6 cn6 st6 vmid vddh vss slice
+xs7 a ab en gn7 gp7 ucx7 dcx7 pg7 cn7 st7 vmid vddh vss slice
+xc0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh vss clamp_lines
+xc1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh vss clamp_lines
 
 * STACK AND BIAS
 xbias vddh vbn vbp vss cascode_bias

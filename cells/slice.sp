@@ -1,7 +1,7 @@
-.subckt slice a ab en gn gp cx cy vmid vddh vss
+.subckt slice a ab en gn gp ucx dcx pg cn st vmid vddh vss
 xshift a ab q qb vmid vss level_shifter
-xlow q qb en gn sp cx vmid vss low_driver
-xhigh sp gp cy vmid vddh vss high_shifter
+xlow q en gn sp ucx dcx vmid vss low_driver
+xhigh sp gp pg cn st vmid vddh vss high_shifter
 
 * WIRE LOADS
 * estimates for the short hops inside one slice

@@ -42,7 +42,9 @@ xdrp spd dg vmid vmid sg13_hv_pmos w=240u l=0.4u ng=48
 vsp spd sp 0
 
 * DUT
-xdut sp gp cy vmid_dut vddh_dut 0 high_shifter
+xdut sp gp pg cn st vmid_dut vddh_dut 0 high_shifter
+xcl vmid_dut 0 pg cn st cxoff cy vmid_dut vddh_dut 0 clamp_lines
+rcxoff cxoff 0 1k
 
 * SEGMENT
 * One segment with an eighth of the load, as in the stack bench, so that gp carries mp1 with the
@@ -114,8 +116,8 @@ cwcy cy 0 30f
 .control
 set num_threads=1
 save v(sp) v(gp) v(cy) v(vmid) v(vddh) i(vih) i(vim) i(vsp)
-+ v(xdut.x) v(xdut.xk) v(xdut.sa) v(xdut.sd) v(xdut.sr) v(xdut.st) v(xdut.se) v(xdut.pe)
-+ v(xdut.pg) v(xdut.ng) v(xdut.cn) v(xdut.gd)
++ v(xdut.x) v(xdut.xk) v(xdut.sa) v(xdut.sd) v(xdut.sr) v(st) v(xdut.se) v(xdut.pe)
++ v(pg) v(xdut.ng) v(cn) v(xdut.gd)
 tran 1p 21.266u 0 20n
 
 * LEVELS
@@ -294,8 +296,8 @@ let x_max = vecmax(settled*(v(xdut.x) - v(vddh)) - (1 - settled)*9)
 
 * STRESS
 * Drain, gate and source of every hv device of the block, in the order of the cell
-set drains = ( xdut.xk xdut.xk xdut.x xdut.x vmid vddh xdut.sa xdut.sa xdut.sd xdut.sd xdut.sd xdut.sr xdut.x gp cy xdut.se xdut.se xdut.pe xdut.pg xdut.ng xdut.cn xdut.pg xdut.pg xdut.ng xdut.cn gp gp xdut.gd cy cy )
-set gates = ( xdut.x xdut.x xdut.xk xdut.xk xdut.xk xdut.xk xdut.sd xdut.sd xdut.sa xdut.sa xdut.x xdut.x xdut.st xdut.st xdut.st xdut.sa xdut.sa xdut.se xdut.se xdut.se xdut.se xdut.x xdut.x xdut.x xdut.x xdut.pg xdut.ng xdut.ng xdut.pg xdut.cn )
+set drains = ( xdut.xk xdut.xk xdut.x xdut.x vmid vddh xdut.sa xdut.sa xdut.sd xdut.sd xdut.sd xdut.sr xdut.x gp cy xdut.se xdut.se xdut.pe pg xdut.ng cn pg pg xdut.ng cn gp gp xdut.gd cy cy )
+set gates = ( xdut.x xdut.x xdut.xk xdut.xk xdut.xk xdut.xk xdut.sd xdut.sd xdut.sa xdut.sa xdut.x xdut.x st st st xdut.sa xdut.sa xdut.se xdut.se xdut.se xdut.se xdut.x xdut.x xdut.x xdut.x pg xdut.ng xdut.ng pg cn )
 set sources = ( vmid vddh vmid vddh vmid vddh vmid vddh vmid vddh xdut.sr vmid vddh vddh vddh vmid vddh vddh vmid vmid vmid xdut.pe vmid vmid vmid vddh vddh vmid vddh vmid )
 let peak = 0
 let j = 1

@@ -28,7 +28,9 @@ xdrn sp dg 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
 xdrp sp dg vmid vmid sg13_hv_pmos w=240u l=0.4u ng=48
 
 * DUT
-xdut sp gp cy vmid vddh 0 high_shifter
+xdut sp gp pg cn st vmid vddh 0 high_shifter
+xcl vmid 0 pg cn st cxoff cy vmid vddh 0 clamp_lines
+rcxoff cxoff 0 1k
 
 * SEGMENT
 * As in the hs bench. gn stays at 0 (the slice parked) until the data starts.

@@ -16,12 +16,14 @@ xin2n q qb 0 0 sg13_hv_nmos w=4u l=0.45u
 xin2p q qb vmid vmid sg13_hv_pmos w=8u l=0.4u
 ven en 0 dc {en_level*vddh/2*(1+vmid_pct/100)}
 
-xdut q qb en gn sp cx vmid 0 low_driver
+xdut q en gn sp ucx dcx vmid 0 low_driver
+xcl ucx dcx pg cn st cx cy vmid vddh 0 clamp_lines
 
 * LOADS
 * one segment's mn1, the high-side shifter, and half of the eight x clamps, with wire estimates
 xmn1 0 gn 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
-xhigh sp gp cy vmid vddh 0 high_shifter
+xhigh sp gp pg cn st vmid vddh 0 high_shifter
+xwcy cy 0 cparasitic c=1.2p
 xclamp x cx vmid vmid sg13_hv_pmos w=640u l=0.4u ng=128
 vx x 0 dc 1
 xwgn gn 0 cparasitic c=20f

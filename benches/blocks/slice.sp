@@ -1,4 +1,4 @@
-slice block bench, one clamp-owning slice into its segment and an eighth of the load
+slice block bench, a clamp-owning slice and a plain one into their segments and a quarter of the load
 .param vmid_pct=0 duty=50 period=2n ramp=10n
 .param vmid_v={vddh/2*(1+vmid_pct/100)}
 .param tfirst={ramp + 11n}
@@ -13,53 +13,60 @@ slice block bench, one clamp-owning slice into its segment and an eighth of the 
 .include $ROOT/cells/slice.sp
 
 * SUPPLIES
-* VDDH and VMID as at the top, with an eighth of the top's decoupling
+* VDDH and VMID as at the top, with a quarter of the top's decoupling
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddh vddh 0 pwl(0 0 {ramp} {vddh})
 vvmid vmid_src 0 pwl(0 0 {ramp} {vmid_v})
 rvmid vmid_src vmid 1
-xdmid vmid 0 cap_cmim w=30u l=30u m=18
-xdhigh vddh vmid cap_cmim w=30u l=30u m=18
+xdmid vmid 0 cap_cmim w=30u l=30u m=35
+xdhigh vddh vmid cap_cmim w=30u l=30u m=35
 
 * CASCODE TAPS
-* An eighth of the ladder's decoupling, so that the taps ripple as they do under eight segments
+* A quarter of the ladder's decoupling, so that the taps ripple as they do under eight segments
 vvbn vbn_src 0 pwl(0 0 {ramp} {0.52*vddh})
 rvbn vbn_src vbn 1k
-xcvbn vbn 0 cap_cmim w=30u l=30u m=14
+xcvbn vbn 0 cap_cmim w=30u l=30u m=28
 vvbp vbp_src 0 pwl(0 0 {ramp} {0.48*vddh})
 rvbp vbp_src vbp 1k
-xcvbp vbp 0 cap_cmim w=30u l=30u m=21
+xcvbp vbp 0 cap_cmim w=30u l=30u m=42
 
 * INPUT
 vin in_src 0 pulse(0 {vdd} {tfirst} 50p 50p {thigh - 50p} {period})
 rin in_src in 50
 xbuffer in vdd vdd a ab f fb vdd 0 input_buffer
-xothers a ab qo qbo vmid 0 level_shifter m=8
+xothers a ab qo qbo vmid 0 level_shifter m=7
 xwa a 0 cparasitic c=50f
 xwab ab 0 cparasitic c=50f
 
-* SLICE
-xdut a ab vmid gn gp cx cy vmid vddh 0 slice
+* SLICES
+* Slice 0 owns the clamp lines, as slices 0 and 1 do in the driver, and slice 2 is one of the
+* others, which have no clamp line drivers.
+xs0 a ab vmid gn gp ucx0 dcx0 pg0 cn0 st0 vmid vddh 0 slice
+xc0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
+xs2 a ab vmid gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh 0 slice
 xwgn gn 0 cparasitic c=20f
 xwgp gp 0 cparasitic c=20f
+xwgn2 gn2 0 cparasitic c=20f
+xwgp2 gp2 0 cparasitic c=20f
 xwcx cx 0 cparasitic c=30f
 xwcy cy 0 cparasitic c=30f
 
-* SEGMENT AND AN EIGHTH OF THE LOAD
+* SEGMENTS AND A QUARTER OF THE LOAD
 xseg gn gp cx cy vbn vbp drain vmid vddh 0 stack_segment
-xrdamp drain pad 0 rppd w=20u l=7.1u m=1
-cpad pad 0 10f
-lbond pad bond 8n
-rbond bond load 1.26
-cload load 0 0.5p
+xseg2 gn2 gp2 cx cy vbn vbp drain vmid vddh 0 stack_segment
+xrdamp drain pad 0 rppd w=20u l=7.1u m=2
+cpad pad 0 20f
+lbond pad bond 4n
+rbond bond load 0.63
+cload load 0 1p
 
 * CLAMP LINE LOAD
-* A clamp-owning slice drives half of the eight clamps on each line. The three beyond its own
-* segment's see the same mid-node swing, so their drains follow copies of x and y.
+* A clamp-owning slice drives half of the eight clamps on each line. The two beyond these
+* segments see the same mid-node swing, so their drains follow copies of x and y.
 exc xcopy 0 xseg.x 0 1
 eyc ycopy 0 xseg.y 0 1
-xmcx3 xcopy cx vmid vmid sg13_hv_pmos w=480u l=0.40u ng=96
-xmcy3 ycopy cy vmid 0 sg13_hv_nmos w=360u l=0.45u ng=72
+xmcx2 xcopy cx vmid vmid sg13_hv_pmos w=320u l=0.40u ng=64
+xmcy2 ycopy cy vmid 0 sg13_hv_nmos w=240u l=0.45u ng=48
 
 .control
 set num_threads=1
@@ -125,7 +132,7 @@ while k < 5
   set t_down = "$&t_down"
   set t_up_end = "$&t_up_end"
   set t_down_end = "$&t_down_end"
-  foreach name t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
+  foreach name t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 p1 p2 p4 p5 q1 q2 q4 q5
     let $name = -1
   end
 
@@ -143,6 +150,10 @@ while k < 5
   meas tran t10 when v(load)=$load_90 fall=1 from=$t_down to=$t_down_end
   meas tran t11 when v(load)=$load_10 fall=1 from=$t_down to=$t_down_end
   meas tran t12 when v(load)=$load_50 fall=1 from=$t_down to=$t_down_end
+  meas tran p1 when v(gp2)=$gp_50 rise=1 from=$t_down to=$t_down_end
+  meas tran p2 when v(gn2)=$gn_50 rise=1 from=$t_down to=$t_down_end
+  meas tran p4 when v(gn2)=$gn_30 rise=1 from=$t_down to=$t_down_end
+  meas tran p5 when v(gn2)=$gn_90 rise=1 from=$t_down to=$t_down_end
 
   * rising output: gn falls (mn1 off) with cx, then gp falls (mp1 on) and cy releases
   meas tran u0 when v(in)=$in_50 rise=1 from=$t_up to=$t_up_end
@@ -158,32 +169,37 @@ while k < 5
   meas tran u10 when v(load)=$load_10 rise=1 from=$t_up to=$t_up_end
   meas tran u11 when v(load)=$load_90 rise=1 from=$t_up to=$t_up_end
   meas tran u12 when v(load)=$load_50 rise=1 from=$t_up to=$t_up_end
+  meas tran q1 when v(gn2)=$gn_50 fall=1 from=$t_up to=$t_up_end
+  meas tran q2 when v(gp2)=$gp_50 fall=1 from=$t_up to=$t_up_end
+  meas tran q4 when v(gp2)=$gp_30 fall=1 from=$t_up to=$t_up_end
+  meas tran q5 when v(gp2)=$gp_90 fall=1 from=$t_up to=$t_up_end
 
-  * dead times and clamp leads, at every duty
-  foreach name t0 t1 t2 t3 u0 u1 u2 u3
+  * dead times and clamp leads, at every duty, from the later turn-off of the two slices to the
+  * earlier turn-on, and the clamp lines against the earlier turn-off
+  foreach name t0 t1 t2 t3 u0 u1 u2 u3 p1 p2 q1 q2
     if $name < 0
       let missing = missing + 1
     end
   end
-  let dead_fall_min = min(dead_fall_min, t2 - t1)
-  let dead_fall_max = max(dead_fall_max, t2 - t1)
-  let dead_rise_min = min(dead_rise_min, u2 - u1)
-  let dead_rise_max = max(dead_rise_max, u2 - u1)
-  let cy_lead_min = min(cy_lead_min, t1 - t3)
-  let cx_lead_min = min(cx_lead_min, u1 - u3)
+  let dead_fall_min = min(dead_fall_min, min(t2, p2) - max(t1, p1))
+  let dead_fall_max = max(dead_fall_max, max(t2, p2) - min(t1, p1))
+  let dead_rise_min = min(dead_rise_min, min(u2, q2) - max(u1, q1))
+  let dead_rise_max = max(dead_rise_max, max(u2, q2) - min(u1, q1))
+  let cy_lead_min = min(cy_lead_min, min(t1, p1) - t3)
+  let cx_lead_min = min(cx_lead_min, min(u1, q1) - u3)
 
   * ramps, releases and load edges, where the phase is long enough for them
   let whole = 1
-  foreach name t4 t5 t6 t7 t8 t9 t10 t11 t12 u4 u5 u6 u7 u8 u9 u10 u11 u12
+  foreach name t4 t5 t6 t7 t8 t9 t10 t11 t12 u4 u5 u6 u7 u8 u9 u10 u11 u12 p4 p5 q4 q5
     if $name < 0
       let whole = 0
     end
   end
   if whole > 0
-    let ramp_gn_min = min(ramp_gn_min, t5 - t4)
-    let ramp_gn_max = max(ramp_gn_max, t5 - t4)
-    let ramp_gp_min = min(ramp_gp_min, u5 - u4)
-    let ramp_gp_max = max(ramp_gp_max, u5 - u4)
+    let ramp_gn_min = min(ramp_gn_min, min(t5 - t4, p5 - p4))
+    let ramp_gn_max = max(ramp_gn_max, max(t5 - t4, p5 - p4))
+    let ramp_gp_min = min(ramp_gp_min, min(u5 - u4, q5 - q4))
+    let ramp_gp_max = max(ramp_gp_max, max(u5 - u4, q5 - q4))
     let off_gn_max = max(off_gn_max, u7 - u6)
     let off_gp_max = max(off_gp_max, t6 - t7)
     let cx_release_min = min(cx_release_min, (t8 - t9)/(t2 - t9))
