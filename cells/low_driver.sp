@@ -44,8 +44,6 @@ xubn1 u1 ub vss vss sg13_hv_nmos w=24u l=0.45u ng=4
 xubp1 u1 ub vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
 xnun nu u1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 xnup nu u1 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
-xcun ucx u1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
-xcup ucx u1 vmid vmid sg13_hv_pmos w=80u l=0.4u ng=16
 
 * PULL-DOWN ENABLE
 * nd and dcx are s1 buffered twice, three stages to gn as s1 has three to gp (sp, pg and the gp
@@ -54,8 +52,6 @@ xe1n e1 s1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 xe1p e1 s1 vmid vmid sg13_hv_pmos w=75u l=0.4u ng=15
 xndn nd e1 vss vss sg13_hv_nmos w=12u l=0.45u ng=2
 xndp nd e1 vmid vmid sg13_hv_pmos w=30u l=0.4u ng=4
-xdcn dcx e1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
-xdcp dcx e1 vmid vmid sg13_hv_pmos w=150u l=0.4u ng=30
 
 * GN DRIVER
 * The pull-up charges gn through rppd, so gn steps to near mn1's threshold and then ramps. xgh
