@@ -54,6 +54,12 @@ xlow7 q7 en gn7 sp7 ucx7 dcx7 vmid 0 low_driver
 xhigh7 sp7 gp7 pg7 cn7 st7 vmid vddh 0 high_shifter
 xcl0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
 xcl1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh 0 clamp_lines
+xcd2 pg2 cn2 vmid vddh 0 clamp_load
+xcd3 pg3 cn3 vmid vddh 0 clamp_load
+xcd4 pg4 cn4 vmid vddh 0 clamp_load
+xcd5 pg5 cn5 vmid vddh 0 clamp_load
+xcd6 pg6 cn6 vmid vddh 0 clamp_load
+xcd7 pg7 cn7 vmid vddh 0 clamp_load
 
 * SLICE WIRE LOADS
 xwq0 q0 0 cparasitic c=5f
@@ -119,7 +125,7 @@ xwout out 0 cparasitic c=30f
 .probe i(xshift0) i(xshift1) i(xshift2) i(xshift3) i(xshift4) i(xshift5) i(xshift6) i(xshift7)
 .probe i(xlow0) i(xlow1) i(xlow2) i(xlow3) i(xlow4) i(xlow5) i(xlow6) i(xlow7)
 .probe i(xhigh0) i(xhigh1) i(xhigh2) i(xhigh3) i(xhigh4) i(xhigh5) i(xhigh6) i(xhigh7)
-.probe i(xcl0) i(xcl1)
+.probe i(xcl0) i(xcl1) i(xcd2) i(xcd3) i(xcd4) i(xcd5) i(xcd6) i(xcd7)
 
 * Half a period past the window, where the last edge window can end
 .tran 5p {settle + 2.5/freq} 0 20p uic
@@ -142,6 +148,8 @@ xwout out 0 cparasitic c=30f
 .save xhigh1:vmid#branch xhigh1:vddh#branch xhigh1:gp#branch
 .save xcl0:vmid#branch xcl0:vddh#branch xcl0:cx#branch xcl0:cy#branch
 .save xcl1:vmid#branch xcl1:vddh#branch xcl1:cx#branch xcl1:cy#branch
+.save xcd2:vmid#branch xcd2:vddh#branch xcd3:vmid#branch xcd3:vddh#branch xcd4:vmid#branch xcd4:vddh#branch
+.save xcd5:vmid#branch xcd5:vddh#branch xcd6:vmid#branch xcd6:vddh#branch xcd7:vmid#branch xcd7:vddh#branch
 .save xhigh2:vmid#branch xhigh2:vddh#branch xhigh2:gp#branch
 .save xhigh3:vmid#branch xhigh3:vddh#branch xhigh3:gp#branch
 .save xhigh4:vmid#branch xhigh4:vddh#branch xhigh4:gp#branch
@@ -281,6 +289,10 @@ let p_high_other_vmid = 0*v(vmid)
 let p_high_other_vddh = 0*v(vmid)
 let p_clamp_vmid = v(vmid)*(xcl0:vmid#branch + xcl1:vmid#branch)
 let p_clamp_vddh = v(vddh)*(xcl0:vddh#branch + xcl1:vddh#branch)
+foreach k 2 3 4 5 6 7
+  let p_clamp_vmid = p_clamp_vmid + v(vmid)*xcd{$k}:vmid#branch
+  let p_clamp_vddh = p_clamp_vddh + v(vddh)*xcd{$k}:vddh#branch
+end
 foreach k 0 1 2 3 4 5 6 7
   let p_shifters_vmid = p_shifters_vmid + v(vmid)*xshift{$k}:vmid#branch
 end

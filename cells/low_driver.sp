@@ -24,10 +24,9 @@ xbn2 sp s1 vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 xbp2 sp s1 vmid vmid sg13_hv_pmos w=100u l=0.4u ng=16
 
 * TURN-ON DELAY
-* gn and cx take their timing from sb, which reaches gp through four stages (s1, sp, then pg and
-* the gp driver behind the coupling capacitor) and gn through four of equal drive here, so both
-* halves turn off together. The turn-on waits for sd, sb through an rppd and cap_cmim RC, while
-* the turn-off follows sb at once.
+* gn's turn-off follows sp through nd, as gp's follows it through pg, so both halves turn off
+* together. The turn-on waits for sd, sb through an rppd and cap_cmim RC, while the turn-off
+* follows at once.
 xrd sb sd vss rppd w=0.5u l=4u                                ; 2.2 kohm
 xcd sd vss cap_cmim w=3.2u l=3.2u                             ; 15 fF
 
@@ -46,18 +45,16 @@ xnun nu u1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 xnup nu u1 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
 
 * PULL-DOWN ENABLE
-* nd and dcx are s1 buffered twice, three stages to gn as s1 has three to gp (sp, pg and the gp
-* driver). A parked slice keeps s1 low, so there xgh alone holds gn low.
-xe1n e1 s1 vss vss sg13_hv_nmos w=30u l=0.45u ng=6
-xe1p e1 s1 vmid vmid sg13_hv_pmos w=75u l=0.4u ng=15
-xndn nd e1 vss vss sg13_hv_nmos w=12u l=0.45u ng=2
-xndp nd e1 vmid vmid sg13_hv_pmos w=30u l=0.4u ng=4
+* nd is sp inverted, so gn turns off as gp does, a stage behind the edge that x follows. A parked
+* slice keeps sp high, so there xgh alone holds gn low.
+xndn nd sp vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+xndp nd sp vmid vmid sg13_hv_pmos w=30u l=0.4u ng=4
 
 * GN DRIVER
 * The pull-up charges gn through rppd, so gn steps to near mn1's threshold and then ramps. xgh
 * holds gn low through the dead time, while neither xgu nor xgd conducts, and in a parked slice.
 xgu gr nu vmid vmid sg13_hv_pmos w=120u l=0.4u ng=16
-xgr gr gn vss rppd w=4u l=4.4u                                ; 290 ohm, 30-90 % ramp near 170 ps
+xgr gr gn vss rppd w=4u l=4u                                  ; 260 ohm, 30-90 % ramp near 170 ps
 xgd gn nd vss vss sg13_hv_nmos w=30u l=0.45u ng=6
 xgh gn nu vss vss sg13_hv_nmos w=4u l=0.45u
 
@@ -66,6 +63,6 @@ xgh gn nu vss vss sg13_hv_nmos w=4u l=0.45u
 * clamp_lines. Every slice keeps them, so that every gn sees the same load.
 xcun ucx u1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
 xcup ucx u1 vmid vmid sg13_hv_pmos w=80u l=0.4u ng=16
-xdcn dcx e1 vss vss sg13_hv_nmos w=60u l=0.45u ng=12
-xdcp dcx e1 vmid vmid sg13_hv_pmos w=150u l=0.4u ng=30
+xdcn dcx sp vss vss sg13_hv_nmos w=60u l=0.45u ng=12
+xdcp dcx sp vmid vmid sg13_hv_pmos w=150u l=0.4u ng=30
 .ends low_driver

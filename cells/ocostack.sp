@@ -3,8 +3,9 @@ xbuffer in run fast a ab f fb vdd vss input_buffer
 xenable f fb en enb vmid vss level_shifter
 
 * SLICES
-* Slices 0 and 1 always run and drive the clamp lines, each through its own clamp_lines. The
-* others have no clamp line drivers, so a parked segment's clamps still follow the data.
+* Slices 0 and 1 always run and drive the clamp lines, each through its own clamp_lines, so a
+* parked segment's clamps still follow the data. The others carry only the gate load of those
+* drivers, so that every slice switches at the same time.
 xs0 a ab vmid gn0 gp0 ucx0 dcx0 pg0 cn0 st0 vmid vddh vss slice
 xs1 a ab vmid gn1 gp1 ucx1 dcx1 pg1 cn1 st1 vmid vddh vss slice
 xs2 a ab en gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh vss slice
@@ -15,6 +16,12 @@ xs6 a ab en gn6 gp6 ucx6 dcx6 pg6 cn6 st6 vmid vddh vss slice
 xs7 a ab en gn7 gp7 ucx7 dcx7 pg7 cn7 st7 vmid vddh vss slice
 xc0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh vss clamp_lines
 xc1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh vss clamp_lines
+xl2 pg2 cn2 vmid vddh vss clamp_load
+xl3 pg3 cn3 vmid vddh vss clamp_load
+xl4 pg4 cn4 vmid vddh vss clamp_load
+xl5 pg5 cn5 vmid vddh vss clamp_load
+xl6 pg6 cn6 vmid vddh vss clamp_load
+xl7 pg7 cn7 vmid vddh vss clamp_load
 
 * STACK AND BIAS
 xbias vddh vbn vbp vss cascode_bias

@@ -232,13 +232,13 @@ def pulses(time, value, level, start=None):
     return found
 
 
-def match_pulses(time, vin, vout, vddh, vdd, latency):
+def match_pulses(time, vin, vout, vddh, vdd, latency, full=True):
     """Each input pulse as (rise, fall, output rise or None), and the output pulses that no input explains.
 
     An input pulse takes the earliest output pulse not yet taken that rises within latency of it, since at
-    short spacing one input's window can reach the next input's output. It counts only if that output pulse
-    reaches 90 % of VDDH and then falls below 10 % before the next one. An input pulse that ends less than
-    latency before the end of the run is left out, since its output need not be complete.
+    short spacing one input's window can reach the next input's output. With full, it counts only if that
+    output pulse reaches 90 % of VDDH and then falls below 10 % before the next one. An input pulse that
+    ends less than latency before the end of the run is left out, since its output need not be complete.
     """
     every = pulses(time, vin, vdd / 2)
     inputs = [p for p in every if p[1] + latency <= time[-1]]
@@ -257,7 +257,8 @@ def match_pulses(time, vin, vout, vddh, vdd, latency):
         top = window_extreme(time, vout, r, f, np.max)
         following = outputs[k + 1][0] if k + 1 < len(outputs) else time[-1]
         bottom = window_extreme(time, vout, f, following, np.min)
-        matches.append((rise, fall, r if top >= 0.9 * vddh and bottom <= 0.1 * vddh else None))
+        whole = top >= 0.9 * vddh and bottom <= 0.1 * vddh
+        matches.append((rise, fall, r if whole or not full else None))
     spare = [r for k, (r, f) in enumerate(outputs) if k not in claimed and r <= late]
     return matches, spare
 
@@ -458,14 +459,17 @@ def main(argv=None):
         vddh = settled_level(time, vector(raw, "vddh"), start, stop, "VDDH")
         vdd = settled_level(time, vector(raw, "vdd"), start, stop, "VDD")
         vin = vector(raw, "in")
-        matches, spare = match_pulses(time, vin, vout, vddh, vdd, args.latency)
-        ready, missed = first_correct_edge(matches, spare)
         if args.kind == "stress":
-            if missed:
-                raise MeasureError(f"{missed} input pulses before {ready:.4e} s are not reproduced, "
-                                   "so the stress of their edges is not in the run")
+            # A stress stimulus holds pulses too short for a full swing, so it is enough that the
+            # output followed the first one across VDDH/2: the driver had started by then.
+            matches, _ = match_pulses(time, vin, vout, vddh, vdd, args.latency, full=False)
+            if not matches or matches[0][2] is None:
+                raise MeasureError("the first input pulse is not reproduced at the output, "
+                                   "so the driver had not started when the stimulus began")
             emit(stress(raw, hv_devices(read_listing(path(args.listing)))))
             return 0
+        matches, spare = match_pulses(time, vin, vout, vddh, vdd, args.latency)
+        ready, missed = first_correct_edge(matches, spare)
 
         # The driver must have started before the measured window.
         settled = settle_time(time, [(vector(raw, "vddh"), vddh), (vector(raw, "vdd"), vdd)])

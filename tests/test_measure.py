@@ -403,3 +403,12 @@ def test_last_pulse_lost_fails():
     matches, spare = measure.match_pulses(t, vin, vout, 5.0, 1.2, 1.5 * NS)
     with pytest.raises(measure.MeasureError):
         measure.first_correct_edge(matches, spare)
+
+
+def test_half_swing_pulse_counts_only_without_full():
+    t, vin, vout = func_waves()
+    vout = np.where((t > 5.5 * NS) & (t < 7.5 * NS), np.minimum(vout, 3.0), vout)   # the third tops at 3 V
+    matches, _ = measure.match_pulses(t, vin, vout, 5.0, 1.2, 1.5 * NS)
+    assert [out is None for _, _, out in matches] == [False, False, True, False]
+    matches, _ = measure.match_pulses(t, vin, vout, 5.0, 1.2, 1.5 * NS, full=False)
+    assert [out is None for _, _, out in matches] == [False, False, False, False]

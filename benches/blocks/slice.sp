@@ -22,13 +22,17 @@ xdmid vmid 0 cap_cmim w=30u l=30u m=35
 xdhigh vddh vmid cap_cmim w=30u l=30u m=35
 
 * CASCODE TAPS
-* A quarter of the ladder's decoupling, so that the taps ripple as they do under eight segments
+* A quarter of the ladder's decoupling, so that the taps ripple as they do under eight segments.
+* Each tap's capacitance is split between VDDH and ground in its own ratio, as in cascode_bias, so
+* that it follows the supply ramp.
 vvbn vbn_src 0 pwl(0 0 {ramp} {0.52*vddh})
 rvbn vbn_src vbn 1k
-xcvbn vbn 0 cap_cmim w=30u l=30u m=28
+xcvbnh vddh vbn cap_cmim w=30u l=30u m=15
+xcvbnl vbn 0 cap_cmim w=30u l=30u m=14
 vvbp vbp_src 0 pwl(0 0 {ramp} {0.48*vddh})
 rvbp vbp_src vbp 1k
-xcvbp vbp 0 cap_cmim w=30u l=30u m=42
+xcvbph vddh vbp cap_cmim w=30u l=30u m=21
+xcvbpl vbp 0 cap_cmim w=30u l=30u m=22
 
 * INPUT
 vin in_src 0 pulse(0 {vdd} {tfirst} 50p 50p {thigh - 50p} {period})
@@ -40,10 +44,11 @@ xwab ab 0 cparasitic c=50f
 
 * SLICES
 * Slice 0 owns the clamp lines, as slices 0 and 1 do in the driver, and slice 2 is one of the
-* others, which have no clamp line drivers.
+* others, which carry only the gate load of the clamp line drivers.
 xs0 a ab vmid gn gp ucx0 dcx0 pg0 cn0 st0 vmid vddh 0 slice
 xc0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
 xs2 a ab vmid gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh 0 slice
+xl2 pg2 cn2 vmid vddh 0 clamp_load
 xwgn gn 0 cparasitic c=20f
 xwgp gp 0 cparasitic c=20f
 xwgn2 gn2 0 cparasitic c=20f
