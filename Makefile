@@ -11,7 +11,7 @@ comma := ,
 
 # corner overrides, each passed only when given
 AT := $(strip $(if $(VDDH),vddh=$(VDDH)) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) $(if $(VMID_PCT),vmid_pct=$(VMID_PCT)))
-AT_FLAG := $(if $(AT),--at $(subst $(space),$(comma),$(AT)))
+AT_FLAG := $(foreach setting,$(AT),--at $(setting))
 NETLIST_FLAG := $(if $(filter schematic,$(NETLIST)),--schematic,$(if $(filter pex,$(NETLIST)),,$(error NETLIST is schematic or pex)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

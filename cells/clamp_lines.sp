@@ -4,8 +4,8 @@
 * other slices have none, since their clamps follow these lines.
 
 * X CLAMP LINE
-xcxu cx ucx vmid vmid sg13_hv_pmos w=200u l=0.4u ng=40    ; cx rises between gn's 10 % and 50 % points
-xcxd cx dcx vss vss sg13_hv_nmos w=300u l=0.45u ng=60     ; cx falls no later than gn
+xcxu cx ucx vmid vmid sg13_hv_pmos w=260u l=0.4u ng=52    ; cx rises between gn's 10 % and 50 % points
+xcxd cx dcx vss vss sg13_hv_nmos w=360u l=0.45u ng=72     ; cx falls no later than gn
 
 * Y CLAMP LINE
 xcyp cy pg vddh vddh sg13_hv_pmos w=300u l=0.4u ng=60     ; cy's 50 % 10 to 30 ps ahead of gp's

@@ -69,6 +69,6 @@ xcnn cn x vmid vss sg13_hv_nmos w=60u l=0.45u ng=12      ; empties cn as x rises
 xp4 gp pg vddh vddh sg13_hv_pmos w=150u l=0.4u ng=30     ; gp rise 90 to 150 ps into one segment
 xp5 gp ng vddh vddh sg13_hv_pmos w=40u l=0.4u ng=8       ; holds gp through the dead time, and helps its rise
 xn4 gd ng vmid vss sg13_hv_nmos w=300u l=0.45u ng=60     ; wide, so that xrg and not xn4 sets the ramp
-xrg gp gd vss rppd w=10u l=3u                            ; 85 ohm, turn-on ramp 148 to 200 ps with mp1's Miller charge
+xrg gp gd vss rppd w=10u l=3.5u                          ; 100 ohm, turn-on ramp 130 to 175 ps in the slice
 
 .ends high_shifter

@@ -192,5 +192,5 @@ reading, without new simulation. No limit was eased.
        slices sees about 2.9 sigma.
      - moderate
      - Stress over fixed-seed mismatch samples of the whole driver with a short stimulus.
-     - ``stress_mismatch`` (12 samples at each VMID error, slow_cold, 5.5 V). This also covers
+     - ``stress_mismatch`` (6 samples at each VMID error, slow_cold, 5.5 V). This also covers
        case S1 above.

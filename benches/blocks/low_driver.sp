@@ -20,9 +20,12 @@ xdut q en gn sp ucx dcx vmid 0 low_driver
 xcl ucx dcx pg cn st cx cy vmid vddh 0 clamp_lines
 
 * LOADS
-* one segment's mn1, the high-side shifter, and half of the eight x clamps, with wire estimates
+* one segment's mn1, the high-side shifter with one mp1 on gp, and half of the eight x clamps, with
+* wire estimates
 xmn1 0 gn 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
 xhigh sp gp pg cn st vmid vddh 0 high_shifter
+xgpload vddh gp vddh vddh sg13_hv_pmos w=260u l=0.4u ng=52
+xwgp gp 0 cparasitic c=20f
 xwcy cy 0 cparasitic c=1.2p
 xclamp x cx vmid vmid sg13_hv_pmos w=640u l=0.4u ng=128
 vx x 0 dc 1

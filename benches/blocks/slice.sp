@@ -77,7 +77,7 @@ xmcy2 ycopy cy vmid 0 sg13_hv_nmos w=240u l=0.45u ng=48
 set num_threads=1
 save nointernals
 listing e > listing.txt
-let tstop = tfirst + 4*period + thigh + 2.5n
+let tstop = tfirst + 4*period + thigh + 3.3n
 tran 2p $&tstop 0 5p uic
 write tran.raw
 
@@ -102,7 +102,8 @@ end
 * MEASURED PERIODS
 * The pulses start 11 ns after the supplies have settled, past the start-up bound, and periods 1
 * to 4 are measured. Each figure is the worst over them. Every event of an edge is looked for
-* within the period after its input edge. Dead times and clamp leads must be found at every duty.
+* within one period from 0.5 ns after its input edge, since the delay to the gates can exceed a
+* period at the slow corners. Dead times and clamp leads must be found at every duty.
 * At 20 and 80 % duty a short phase may end before a gate or the load finishes its swing, so
 * ramps, releases and load edges are required at 50 % duty only.
 let missing = 0
@@ -131,10 +132,14 @@ let k = 1
 while k < 5
   let t_up = tfirst + k*period
   let t_down = t_up + thigh
-  let t_up_end = t_up + period - 0.05n
-  let t_down_end = t_down + period - 0.05n
+  let t_up_from = t_up + 0.5n
+  let t_down_from = t_down + 0.5n
+  let t_up_end = t_up_from + period - 0.05n
+  let t_down_end = t_down_from + period - 0.05n
   set t_up = "$&t_up"
   set t_down = "$&t_down"
+  set t_up_from = "$&t_up_from"
+  set t_down_from = "$&t_down_from"
   set t_up_end = "$&t_up_end"
   set t_down_end = "$&t_down_end"
   foreach name t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 p1 p2 p4 p5 q1 q2 q4 q5
@@ -143,41 +148,41 @@ while k < 5
 
   * falling output: gp rises (mp1 off) with cy, then gn rises (mn1 on) and cx releases
   meas tran t0 when v(in)=$in_50 fall=1 from=$t_down to=$t_down_end
-  meas tran t1 when v(gp)=$gp_50 rise=1 from=$t_down to=$t_down_end
-  meas tran t2 when v(gn)=$gn_50 rise=1 from=$t_down to=$t_down_end
-  meas tran t3 when v(cy)=$gp_50 rise=1 from=$t_down to=$t_down_end
-  meas tran t4 when v(gn)=$gn_30 rise=1 from=$t_down to=$t_down_end
-  meas tran t5 when v(gn)=$gn_90 rise=1 from=$t_down to=$t_down_end
-  meas tran t6 when v(gp)=$gp_10 rise=1 from=$t_down to=$t_down_end
-  meas tran t7 when v(gp)=$gp_90 rise=1 from=$t_down to=$t_down_end
-  meas tran t8 when v(cx)=$gn_50 rise=1 from=$t_down to=$t_down_end
-  meas tran t9 when v(gn)=$gn_10 rise=1 from=$t_down to=$t_down_end
-  meas tran t10 when v(load)=$load_90 fall=1 from=$t_down to=$t_down_end
-  meas tran t11 when v(load)=$load_10 fall=1 from=$t_down to=$t_down_end
-  meas tran t12 when v(load)=$load_50 fall=1 from=$t_down to=$t_down_end
-  meas tran p1 when v(gp2)=$gp_50 rise=1 from=$t_down to=$t_down_end
-  meas tran p2 when v(gn2)=$gn_50 rise=1 from=$t_down to=$t_down_end
-  meas tran p4 when v(gn2)=$gn_30 rise=1 from=$t_down to=$t_down_end
-  meas tran p5 when v(gn2)=$gn_90 rise=1 from=$t_down to=$t_down_end
+  meas tran t1 when v(gp)=$gp_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t2 when v(gn)=$gn_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t3 when v(cy)=$gp_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t4 when v(gn)=$gn_30 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t5 when v(gn)=$gn_90 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t6 when v(gp)=$gp_10 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t7 when v(gp)=$gp_90 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t8 when v(cx)=$gn_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t9 when v(gn)=$gn_10 rise=1 from=$t_down_from to=$t_down_end
+  meas tran t10 when v(load)=$load_90 fall=1 from=$t_down_from to=$t_down_end
+  meas tran t11 when v(load)=$load_10 fall=1 from=$t_down_from to=$t_down_end
+  meas tran t12 when v(load)=$load_50 fall=1 from=$t_down_from to=$t_down_end
+  meas tran p1 when v(gp2)=$gp_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran p2 when v(gn2)=$gn_50 rise=1 from=$t_down_from to=$t_down_end
+  meas tran p4 when v(gn2)=$gn_30 rise=1 from=$t_down_from to=$t_down_end
+  meas tran p5 when v(gn2)=$gn_90 rise=1 from=$t_down_from to=$t_down_end
 
   * rising output: gn falls (mn1 off) with cx, then gp falls (mp1 on) and cy releases
   meas tran u0 when v(in)=$in_50 rise=1 from=$t_up to=$t_up_end
-  meas tran u1 when v(gn)=$gn_50 fall=1 from=$t_up to=$t_up_end
-  meas tran u2 when v(gp)=$gp_50 fall=1 from=$t_up to=$t_up_end
-  meas tran u3 when v(cx)=$gn_50 fall=1 from=$t_up to=$t_up_end
-  meas tran u4 when v(gp)=$gp_30 fall=1 from=$t_up to=$t_up_end
-  meas tran u5 when v(gp)=$gp_90 fall=1 from=$t_up to=$t_up_end
-  meas tran u6 when v(gn)=$gn_90 fall=1 from=$t_up to=$t_up_end
-  meas tran u7 when v(gn)=$gn_10 fall=1 from=$t_up to=$t_up_end
-  meas tran u8 when v(cy)=$gp_50 fall=1 from=$t_up to=$t_up_end
-  meas tran u9 when v(gp)=$gp_10 fall=1 from=$t_up to=$t_up_end
-  meas tran u10 when v(load)=$load_10 rise=1 from=$t_up to=$t_up_end
-  meas tran u11 when v(load)=$load_90 rise=1 from=$t_up to=$t_up_end
-  meas tran u12 when v(load)=$load_50 rise=1 from=$t_up to=$t_up_end
-  meas tran q1 when v(gn2)=$gn_50 fall=1 from=$t_up to=$t_up_end
-  meas tran q2 when v(gp2)=$gp_50 fall=1 from=$t_up to=$t_up_end
-  meas tran q4 when v(gp2)=$gp_30 fall=1 from=$t_up to=$t_up_end
-  meas tran q5 when v(gp2)=$gp_90 fall=1 from=$t_up to=$t_up_end
+  meas tran u1 when v(gn)=$gn_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u2 when v(gp)=$gp_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u3 when v(cx)=$gn_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u4 when v(gp)=$gp_30 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u5 when v(gp)=$gp_90 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u6 when v(gn)=$gn_90 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u7 when v(gn)=$gn_10 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u8 when v(cy)=$gp_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u9 when v(gp)=$gp_10 fall=1 from=$t_up_from to=$t_up_end
+  meas tran u10 when v(load)=$load_10 rise=1 from=$t_up_from to=$t_up_end
+  meas tran u11 when v(load)=$load_90 rise=1 from=$t_up_from to=$t_up_end
+  meas tran u12 when v(load)=$load_50 rise=1 from=$t_up_from to=$t_up_end
+  meas tran q1 when v(gn2)=$gn_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran q2 when v(gp2)=$gp_50 fall=1 from=$t_up_from to=$t_up_end
+  meas tran q4 when v(gp2)=$gp_30 fall=1 from=$t_up_from to=$t_up_end
+  meas tran q5 when v(gp2)=$gp_90 fall=1 from=$t_up_from to=$t_up_end
 
   * dead times and clamp leads, at every duty, from the later turn-off of the two slices to the
   * earlier turn-on, and the clamp lines against the earlier turn-off
