@@ -127,7 +127,7 @@ def window_extreme(time, value, start, stop, pick):
 
 # TRANSIENT FIGURES
 
-def edges(time, vin, vout, vddh, vdd, start):
+def edges(time, vin, vout, vddh, vdd, start, latency=3e-9):
     """Rise, fall, swing, duty error and delay over the measured window from start to the end of the run."""
     stop = time[-1]
     half_in = vdd / 2
@@ -158,14 +158,25 @@ def edges(time, vin, vout, vddh, vdd, start):
                 raise MeasureError(f"falling edge at {when:.4e} s never reaches 90 % and 10 % of VDDH")
             fall.append(after[0] - before[-1])
 
-    # match each input crossing to the first output crossing of the same sense after it
+    # Pair input edges with output edges in order from the first correct edge on, which holds when
+    # the delay comes close to a period, where the nearest output edge belongs to the pulse before.
+    matches, spare = match_pulses(time, vin, vout, vddh, vdd, latency)
+    ready, first = first_correct_edge(matches, spare)
+    in_all = alternating(crossings(time, vin, half_in, 1), crossings(time, vin, half_in, -1))
+    in_from = [k for k, (t, d) in enumerate(in_all) if d > 0 and t >= matches[first][0]][0]
+    out_from = [k for k, (t, d) in enumerate(out_events) if d > 0 and t >= ready][0]
     delays = {1: [], -1: []}
     matched = []
-    for when, direction in in_events:
-        later = [t for t, d in out_events if d == direction and t > when]
-        if later and later[0] - when < period / 2 + period:
-            delays[direction].append(later[0] - when)
-            matched.append((when, direction, later[0]))
+    for (when, direction), (out, sense) in zip(in_all[in_from:], out_events[out_from:]):
+        if sense != direction:
+            raise MeasureError(f"the output edge at {out:.4e} s does not follow the input edge at {when:.4e} s")
+        if when >= start:
+            delays[direction].append(out - when)
+            matched.append((when, direction, out))
+    duty = []
+    for (t_r, d_r, o_r), (t_f, d_f, o_f) in zip(matched, matched[1:]):
+        if d_r > 0 and d_f < 0:
+            duty.append(((o_f - o_r) - (t_f - t_r)) / period * 100)
     delay = float(np.mean(delays[1] + delays[-1])) if delays[1] or delays[-1] else 0.0
 
     # swing: the last 20 % of each half period, ending one 10-90 % edge time ahead of the next
@@ -189,10 +200,6 @@ def edges(time, vin, vout, vddh, vdd, start):
         raise MeasureError("the measured window holds no complete high and low half period")
     swing = (min(highs) - max(lows)) / vddh * 100
 
-    duty = []
-    for (t_r, d_r, o_r), (t_f, d_f, o_f) in zip(matched, matched[1:]):
-        if d_r > 0 and d_f < 0:
-            duty.append(((o_f - o_r) - (t_f - t_r)) / period * 100)
     figures = {"swing_pct": swing, "period_ps": period * 1e12}
     if rise:
         figures["rise_ps"] = max(rise) * 1e12
@@ -481,7 +488,7 @@ def main(argv=None):
             figures.update(function_errors(time, vin, vout, vddh, vdd, start, args.latency))
             emit(figures)
             return 0
-        figures.update(edges(time, vin, vout, vddh, vdd, start))
+        figures.update(edges(time, vin, vout, vddh, vdd, start, args.latency))
         supplies = {"vdd": (vector(raw, "vdd"), vector(raw, "i(vvdd)")),
                     "vmid": (vector(raw, "vmid_src"), vector(raw, "i(vvmid)")),
                     "vddh": (vector(raw, "vddh"), vector(raw, "i(vvddh)"))}

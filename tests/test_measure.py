@@ -315,8 +315,8 @@ def test_function_delay_longer_than_pulse_spacing():
 RUN = np.arange(0, 34 * NS, 2 * PS)
 
 
-def ramped_run(path, first_good=0, vddh=5.0, vdd=1.2, stray=None):
-    """Supplies ramp from 0 over 10 ns, IN pulses at 500 MHz from 10.5 ns, the output follows 1.5 ns later
+def ramped_run(path, first_good=0, vddh=5.0, vdd=1.2, stray=None, delay=1.5 * NS, high=1 * NS):
+    """Supplies ramp from 0 over 10 ns, IN pulses at 500 MHz from 10.5 ns, the output follows delay later
     with 200 ps rise and 100 ps fall from pulse first_good on, and stays low before it."""
     ramp = np.clip(RUN / (10 * NS), 0, 1)
     starts = [10.5 * NS + k * 2 * NS for k in range(11)]
@@ -324,7 +324,7 @@ def ramped_run(path, first_good=0, vddh=5.0, vdd=1.2, stray=None):
     out = []
     for k, s in enumerate(starts):
         if k >= first_good:
-            out += [(s + 1.5 * NS - 125 * PS, 250 * PS, True), (s + 2.5 * NS - 62.5 * PS, 125 * PS, False)]
+            out += [(s + delay - 125 * PS, 250 * PS, True), (s + delay + high - 62.5 * PS, 125 * PS, False)]
     if stray is not None:
         out += [(stray, 100 * PS, True), (stray + 0.5 * NS, 100 * PS, False)]
     vout = trapezoid(RUN, sorted(out), 0, vddh)
@@ -412,3 +412,15 @@ def test_half_swing_pulse_counts_only_without_full():
     assert [out is None for _, _, out in matches] == [False, False, True, False]
     matches, _ = measure.match_pulses(t, vin, vout, 5.0, 1.2, 1.5 * NS, full=False)
     assert [out is None for _, _, out in matches] == [False, False, False, False]
+
+
+def test_duty_and_delay_when_the_delay_comes_close_to_a_period(tmp_path, capsys, monkeypatch):
+    # With 1.98 ns of delay and a 2 ns period, each output edge lands 20 ps before the next input edge
+    # of the same sense. Pairing each input edge with the first output edge after it gives 1.98 ns of
+    # delay only by luck, and a 1.1 ns output pulse then reads as a large duty error.
+    ramped_run(tmp_path / "tran.raw", delay=1.98 * NS, high=1.1 * NS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tran", "--settle", "24.5e-9"]) == 0
+    figures = printed(capsys)
+    assert figures["delay_rise_ps"] == pytest.approx(1955, abs=5)      # from the input's 50 % point
+    assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.3)

@@ -14,7 +14,10 @@ gate of a wide NMOS switch, so the dead time is an RC and not a chain of gates, 
 pulls gp down through a second rppd resistor, which sets the turn-on ramp. A third RC from pg
 releases the clamp line with the first half of that ramp. A capacitor-set latch holds the outputs
 in their safe state through the supply ramp and lets go once x is high. The cell is
-`cells/high_shifter.sp`, and eight copies sit in the slices.
+`cells/high_shifter.sp`, and eight copies sit in the slices. The y clamp line's driver (xcyp,
+xcyn, xcys), drawn below as part of the path, has since moved to the block clamp_lines, so that
+only slices 0 and 1 carry it, and slices 2 to 7 carry clamp_load, the same gates with nothing on
+their drains.
 
 ```
  sp ─┤├─ x ─┬─ xpgp/xpgn ─ pg ─┬─ xp4, xcyp ───────────── gp (up), cy (up)
@@ -31,7 +34,8 @@ in their safe state through the supply ramp and lets go once x is high. The cell
 |---|---|---|---|
 | sp | in | 0 to VMID | from low_driver, inverse of the data, VMID while the slice is reset |
 | gp | out | VMID to VDDH | gate of the segment's mp1, high means mp1 off |
-| cy | out | VMID to VDDH | y clamp line, high means the clamps are on; slices 0 and 1 drive it |
+| pg, cn | out | VMID to VDDH | gates of the y clamp line's pull-up and pull-down, which sit in clamp_lines in slices 0 and 1 and as clamp_load elsewhere |
+| st | out | VMID to VDDH | start-up hold, low until the latch releases, for the y clamp line's start-up pull-up |
 | vmid | supply | VMID | 2.18 to 2.83 V |
 | vddh | supply | VDDH | 4.5 to 5.5 V |
 | vss | supply | 0 | NMOS bodies and resistor wells |
