@@ -416,8 +416,8 @@ def test_half_swing_pulse_counts_only_without_full():
 
 def test_duty_and_delay_when_the_delay_comes_close_to_a_period(tmp_path, capsys, monkeypatch):
     # With 1.98 ns of delay and a 2 ns period, each output edge lands 20 ps before the next input edge
-    # of the same sense. Pairing each input edge with the first output edge after it gives 1.98 ns of
-    # delay only by luck, and a 1.1 ns output pulse then reads as a large duty error.
+    # of the same sense. Pairing each input edge with the first output edge after it, as the first
+    # build did, reads the falls' delay as 60 ps and the duty error as -94 %.
     ramped_run(tmp_path / "tran.raw", delay=1.98 * NS, high=1.1 * NS)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["tran", "--settle", "24.5e-9"]) == 0
