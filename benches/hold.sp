@@ -17,6 +17,9 @@ rin in_src in 50
 
 * A 20 ns largest step lets the quiet spans go by quickly, and the source breakpoints
 * bring the step back down at every edge.
+* The default reltol of 1e-3 stops with "timestep too small" during the 1 us supply ramp at fast
+* and slow_cold, so this deck keeps the first build's 1e-4.
+.option reltol=1e-4
 .tran 50p 51.72u 0 20n uic
 .save v(in) v(load) v(vddh) i(vvddh)
 + v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4) v(xdut.gn5) v(xdut.gn6) v(xdut.gn7)

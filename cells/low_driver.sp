@@ -47,8 +47,8 @@ xnup nu u1 vmid vmid sg13_hv_pmos w=60u l=0.4u ng=8
 * PULL-DOWN ENABLE
 * nd is sp inverted, so gn turns off as gp does, a stage behind the edge that x follows. A parked
 * slice keeps sp high, so there xgh alone holds gn low.
-xndn nd sp vss vss sg13_hv_nmos w=12u l=0.45u ng=2
-xndp nd sp vmid vmid sg13_hv_pmos w=30u l=0.4u ng=4
+xndn nd sp vss vss sg13_hv_nmos w=6u l=0.45u
+xndp nd sp vmid vmid sg13_hv_pmos w=15u l=0.4u ng=2
 
 * GN DRIVER
 * The pull-up charges gn through rppd, so gn steps to near mn1's threshold and then ramps. xgh

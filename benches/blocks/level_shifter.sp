@@ -57,6 +57,10 @@ xn out in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xp out in vmid vmid sg13_hv_pmos w=8u l=0.4u ng=1
 .ends loadinv
 
+* The default reltol of 1e-3 stops with "timestep too small" in the microsecond supply ramp, so
+* this deck keeps the first build's 1e-4.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save a ab q qb q1 q2 q3 q4 qb1 qb2 qb3 qb4 half_a half_q vvdd#branch vimid#branch
