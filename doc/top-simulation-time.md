@@ -11,3 +11,7 @@
   before the sp driver was doubled). The analog configuration of the stack keeps 1e-4, since its
   bench is short. The planted faults and the mismatch runs share the models configuration's
   setting.
+- **Also met:** at 1e-3 the decks with microsecond supply ramps (hold, power-up and the level
+  shifter's bench) stopped with "timestep too small" on VMID at fast and slow_cold, in the
+  clean-clone run of 219f7cc. Those three decks set reltol back to 1e-4 themselves; hold at fast
+  then runs through in about 9 minutes of one core.
