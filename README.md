@@ -56,6 +56,7 @@ Rows shown as open are on signoff/pending with their reasons.
 | function | 0 errors | 0 | at slow the driver starts too late for the window | open |
 | startup_time (project) | <= 10 ns | 2.3 ns | 11.1 ns at slow | open |
 | startup, hold, no_overlap | <= 5 %, 5 %, 0.3 V | 0.004 %, 0.0002 %, 0 V | 0.51 % hold at slow; fast and slow_cold stopped with "timestep too small", mended since | see below |
+| powerup_stress (project) | <= 3.3 V | | the VDD-last power-up deck stops with "timestep too small" near 0.55 us at 7 of 10 settings | open, not yet analysed |
 | iq_vddh (stretch) | <= 150 uA | 118 uA | 157 uA at fast_hot | printed only |
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 
