@@ -15,7 +15,7 @@ AT_FLAG := $(foreach setting,$(AT),--at $(setting))
 NETLIST_FLAG := $(if $(filter schematic,$(NETLIST)),--schematic,$(if $(filter pex,$(NETLIST)),,$(error NETLIST is schematic or pex)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tran mc block stress hold func test unit signoff layout drc lvs pex extract model-check datasheet clean
+.PHONY: tran mc block stress hold func crossings test unit signoff layout drc lvs pex extract model-check datasheet clean
 
 # DESIGN RUNS
 tran:
@@ -29,6 +29,16 @@ stress hold func:
 
 block:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
+
+# Each block's own bench at the crossings that the locked corners leave out, outside CI.
+CROSSING_BENCHES := bias buffer ls low hs hs_startup stack_segment slice
+CROSSING_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: extract
+	@failed=; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) || failed="$$failed $$bench"; \
+	done; \
+	[ -z "$$failed" ] || { echo "crossings: no figures from$$failed"; exit 1; }
 
 # TESTS
 test: unit layout extract signoff

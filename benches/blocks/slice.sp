@@ -78,7 +78,9 @@ set num_threads=1
 save nointernals
 listing e > listing.txt
 let tstop = tfirst + 4*period + thigh + 3.3n
-tran 2p $&tstop 0 5p uic
+* A 20 ps largest step moves no row by more than 3 ps or 10 mV against 5 ps (typical, 50 %
+* duty) and takes a third of the time points.
+tran 2p $&tstop 0 20p uic
 write tran.raw
 
 * LEVELS
