@@ -15,3 +15,27 @@
   shifter's bench) stopped with "timestep too small" on VMID at fast and slow_cold, in the
   clean-clone run of 219f7cc. Those three decks set reltol back to 1e-4 themselves; hold at fast
   then runs through in about 9 minutes of one core.
+
+## Cutting the clean-clone run
+
+The clean-clone run of 219f7cc spent about 400 CPU-minutes in the models configuration. By bench:
+tran_fast 175 (55 runs, 50 of them mismatch samples), slice 60, stress 40, hold about 85 at
+reltol 1e-4, func 25, stress_mc 24, tran_750 15, tran_econ 11, the rest under 10 each. ngspice
+spends three quarters of a run loading the devices' models (`rusage all` on a hold run), so the
+time follows the number of time points and iterations, and little else.
+
+| Change | Deck | Time points | Figures |
+|---|---|---|---|
+| largest step 5 ps to 20 ps | slice, typical, 50 % duty | 6753 to 2144 | dead times within 0.4 ps, ramps within 0.3 ps, rise 309.2 to 311.9 ps, stress 3.197 to 3.188 V |
+| largest step 20 ps to 50 ps | tran_fast, typical, schematic | 2219 to 1894 | rise 332.8 to 334.3 ps, fall 290.4 to 291.2 ps, swing 98.91 to 98.77 %, power 364.7 to 364.4 mW |
+| reltol 1e-3 after the supply ramp, largest step 20 ns to 50 ns | hold, fast, IN low, schematic | 9192 to 4076 | start-up 0.0028 to 0.0026 %, hold 5.5e-5 to 1.8e-5 %, overlap 21 to 22 uV |
+
+The slice bench was bound by its largest step everywhere (200 points a nanosecond, quiet or not).
+The hold deck changes its tolerance with ngspice's `stop when`, `delete all`, `option` and `resume`,
+and the run at slow_cold with IN high goes through as well (start-up 0.0034 %, hold 0.0008 %). The
+hold figures before the change come from a run of an earlier netlist (the low driver's turn-off
+enable was halved since), so they show the size of the change, not a controlled comparison.
+
+The 50 mismatch samples of tran_fast remain the largest item, at about 150 CPU-minutes, and keep the
+whole run above the 30 minutes that the plan aims at. Each sample must pass the supply ramp and the
+driver's start-up before its window, and every one of the eight slices is simulated.
