@@ -24,6 +24,7 @@ rin in_src in 50
 * INPUT BUFFER AND ENABLE
 xbuffer in run fast a ab f fb vdd 0 input_buffer
 xenable f fb en enb vmid 0 level_shifter
+xens en ens vmid 0 enable_buffer
 
 * SLICES
 * cells/slice.sp eight times over. Slices 0 and 1 run from en = VMID and drive cx and cy through
@@ -35,22 +36,22 @@ xshift1 a ab q1 qb1 vmid 0 level_shifter
 xlow1 q1 vmid gn1 sp1 ucx1 dcx1 vmid 0 low_driver
 xhigh1 sp1 gp1 pg1 cn1 st1 vmid vddh 0 high_shifter
 xshift2 a ab q2 qb2 vmid 0 level_shifter
-xlow2 q2 en gn2 sp2 ucx2 dcx2 vmid 0 low_driver
+xlow2 q2 ens gn2 sp2 ucx2 dcx2 vmid 0 low_driver
 xhigh2 sp2 gp2 pg2 cn2 st2 vmid vddh 0 high_shifter
 xshift3 a ab q3 qb3 vmid 0 level_shifter
-xlow3 q3 en gn3 sp3 ucx3 dcx3 vmid 0 low_driver
+xlow3 q3 ens gn3 sp3 ucx3 dcx3 vmid 0 low_driver
 xhigh3 sp3 gp3 pg3 cn3 st3 vmid vddh 0 high_shifter
 xshift4 a ab q4 qb4 vmid 0 level_shifter
-xlow4 q4 en gn4 sp4 ucx4 dcx4 vmid 0 low_driver
+xlow4 q4 ens gn4 sp4 ucx4 dcx4 vmid 0 low_driver
 xhigh4 sp4 gp4 pg4 cn4 st4 vmid vddh 0 high_shifter
 xshift5 a ab q5 qb5 vmid 0 level_shifter
-xlow5 q5 en gn5 sp5 ucx5 dcx5 vmid 0 low_driver
+xlow5 q5 ens gn5 sp5 ucx5 dcx5 vmid 0 low_driver
 xhigh5 sp5 gp5 pg5 cn5 st5 vmid vddh 0 high_shifter
 xshift6 a ab q6 qb6 vmid 0 level_shifter
-xlow6 q6 en gn6 sp6 ucx6 dcx6 vmid 0 low_driver
+xlow6 q6 ens gn6 sp6 ucx6 dcx6 vmid 0 low_driver
 xhigh6 sp6 gp6 pg6 cn6 st6 vmid vddh 0 high_shifter
 xshift7 a ab q7 qb7 vmid 0 level_shifter
-xlow7 q7 en gn7 sp7 ucx7 dcx7 vmid 0 low_driver
+xlow7 q7 ens gn7 sp7 ucx7 dcx7 vmid 0 low_driver
 xhigh7 sp7 gp7 pg7 cn7 st7 vmid vddh 0 high_shifter
 xcl0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
 xcl1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh 0 clamp_lines
@@ -99,7 +100,7 @@ xdvdd vdd 0 cap_cmim w=30u l=30u m=15
 * TOP WIRE LOADS
 xwa a 0 cparasitic c=50f
 xwab ab 0 cparasitic c=50f
-xwen en 0 cparasitic c=40f
+xwen ens 0 cparasitic c=40f
 xwcx cx 0 cparasitic c=60f
 xwcy cy 0 cparasitic c=60f
 xwgn0 gn0 0 cparasitic c=20f
@@ -121,7 +122,7 @@ xwgp7 gp7 0 cparasitic c=20f
 xwout out 0 cparasitic c=30f
 
 * TERMINAL CURRENTS
-.probe i(xbuffer) i(xenable) i(xbias) i(xstack) i(xdmid) i(xdhigh) i(xdvdd)
+.probe i(xbuffer) i(xenable) i(xens) i(xbias) i(xstack) i(xdmid) i(xdhigh) i(xdvdd)
 .probe i(xshift0) i(xshift1) i(xshift2) i(xshift3) i(xshift4) i(xshift5) i(xshift6) i(xshift7)
 .probe i(xlow0) i(xlow1) i(xlow2) i(xlow3) i(xlow4) i(xlow5) i(xlow6) i(xlow7)
 .probe i(xhigh0) i(xhigh1) i(xhigh2) i(xhigh3) i(xhigh4) i(xhigh5) i(xhigh6) i(xhigh7)
@@ -131,7 +132,7 @@ xwout out 0 cparasitic c=30f
 .tran 5p {settle + 2.5/freq} 0 20p uic
 .save v(in) v(load) v(vdd) v(vddh) v(vmid) v(vmid_src) i(vvdd) i(vvddh) i(vvmid)
 .save v(gn0) v(gp0) v(cx) v(cy) v(xstack.drains) v(xhigh0.x)
-.save xbuffer:vdd#branch xenable:vmid#branch xbias:vddh#branch
+.save xbuffer:vdd#branch xenable:vmid#branch xens:vmid#branch xbias:vddh#branch
 .save xstack:vddh#branch xstack:vmid#branch xstack:out#branch
 .save xdmid#branch xdhigh#branch xdvdd#branch
 .save xshift0:vmid#branch xshift1:vmid#branch xshift2:vmid#branch xshift3:vmid#branch
@@ -280,7 +281,7 @@ end
 * Terminal current into each block times its supply node. VMID is taken at the driver's side of
 * the bench's 1 ohm, whose own loss is the feed item.
 let p_buffer_vdd = v(vdd)*xbuffer:vdd#branch
-let p_shifters_vmid = v(vmid)*xenable:vmid#branch
+let p_shifters_vmid = v(vmid)*(xenable:vmid#branch + xens:vmid#branch)
 let p_low_owner_vmid = 0*v(vmid)
 let p_low_other_vmid = 0*v(vmid)
 let p_high_owner_vmid = 0*v(vmid)

@@ -1,6 +1,7 @@
 .subckt ocostack in run fast out vdd vmid vddh vss
 xbuffer in run fast a ab f fb vdd vss input_buffer
 xenable f fb en enb vmid vss level_shifter
+xens en ens vmid vss enable_buffer
 
 * SLICES
 * Slices 0 and 1 always run and drive the clamp lines, each through its own clamp_lines, so a
@@ -8,12 +9,12 @@ xenable f fb en enb vmid vss level_shifter
 * drivers, so that every slice switches at the same time.
 xs0 a ab vmid gn0 gp0 ucx0 dcx0 pg0 cn0 st0 vmid vddh vss slice
 xs1 a ab vmid gn1 gp1 ucx1 dcx1 pg1 cn1 st1 vmid vddh vss slice
-xs2 a ab en gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh vss slice
-xs3 a ab en gn3 gp3 ucx3 dcx3 pg3 cn3 st3 vmid vddh vss slice
-xs4 a ab en gn4 gp4 ucx4 dcx4 pg4 cn4 st4 vmid vddh vss slice
-xs5 a ab en gn5 gp5 ucx5 dcx5 pg5 cn5 st5 vmid vddh vss slice
-xs6 a ab en gn6 gp6 ucx6 dcx6 pg6 cn6 st6 vmid vddh vss slice
-xs7 a ab en gn7 gp7 ucx7 dcx7 pg7 cn7 st7 vmid vddh vss slice
+xs2 a ab ens gn2 gp2 ucx2 dcx2 pg2 cn2 st2 vmid vddh vss slice
+xs3 a ab ens gn3 gp3 ucx3 dcx3 pg3 cn3 st3 vmid vddh vss slice
+xs4 a ab ens gn4 gp4 ucx4 dcx4 pg4 cn4 st4 vmid vddh vss slice
+xs5 a ab ens gn5 gp5 ucx5 dcx5 pg5 cn5 st5 vmid vddh vss slice
+xs6 a ab ens gn6 gp6 ucx6 dcx6 pg6 cn6 st6 vmid vddh vss slice
+xs7 a ab ens gn7 gp7 ucx7 dcx7 pg7 cn7 st7 vmid vddh vss slice
 xc0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh vss clamp_lines
 xc1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh vss clamp_lines
 xl2 pg2 cn2 vmid vddh vss clamp_load
@@ -37,7 +38,7 @@ xdvdd vdd vss cap_cmim w=30u l=30u m=15
 * distribution across the eight slices and the stack's gate lines
 xwa a vss cparasitic c=50f
 xwab ab vss cparasitic c=50f
-xwen en vss cparasitic c=40f
+xwen ens vss cparasitic c=40f
 xwcx cx vss cparasitic c=60f
 xwcy cy vss cparasitic c=60f
 xwgn0 gn0 vss cparasitic c=20f
