@@ -13,7 +13,8 @@
 - **Runs:** tran_fast at slow and typical on a scratch copy with the buffer (`signoff sim
   signoff/ocostack.toml tran_fast --corner slow --samples 0`): rise 523 / fall 472 ps, swing
   98.2 % at slow; rise 319 / fall 305 ps, power 361.6 mW at typical. The clean-clone run of ec3f95f
-  gave 523 / 478 ps and 98.2 % at slow, and 321 / 306 ps and 362.6 mW at typical.
+  gave 523 / 478 ps and 98.2 % at slow, and 321 / 306 ps and 362.6 mW at typical, with the
+  20 ps largest step that the scratch copy no longer had.
 - **Not the start-up miss:** the driver's start-up at slow stays at 11.1 ns with the buffer. There
   the coupled node x of every high-side shifter is released at VDDH with sp at VMID, and the first
   falling edges of sp take x only to 3.0 to 3.3 V against the keeper, so pg and gp switch partly
