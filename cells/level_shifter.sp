@@ -40,6 +40,17 @@ xkqb qb q vmid vmid sg13_hv_pmos w=0.4u l=0.4u
 * part, yet adds under 5 ps to the rising edge of q.
 xkn q qb vss vss sg13_hv_nmos w=0.6u l=0.45u
 
+* POWER-UP WITHOUT VDD
+* While VMID ramps with a and ab undriven, q and qb sit where their capacitances put them. In the
+* driver the low driver's input PMOS holds q near half of VMID and qb stays near a quarter, so xkn
+* stays off and the latch came up with q high. undriven follows VMID through xuc while neither
+* input is high, and xuq holds q low until xkn takes over. Once VDD is up, a or ab is always high
+* and keeps undriven at 0, so xuq is off in operation.
+xua undriven a vss vss sg13_hv_nmos w=0.5u l=0.45u          ; releases q once VDD passes 0.6 to 0.8 V
+xub undriven ab vss vss sg13_hv_nmos w=0.5u l=0.45u         ; as xua, so a and ab stay equally loaded
+xuc undriven vmid cap_cmim w=4u l=4u                        ; 24 fF, undriven at 0.9 of VMID in the ramp
+xuq q undriven vss vss sg13_hv_nmos w=1u l=0.45u            ; outweighs xkq at wake-up, little drain on q
+
 * DELAYED OUTPUTS
 * 1 um: drive only the gates of xcq, xrq and their copies
 xiqn qn q vss vss sg13_hv_nmos w=1u l=0.45u
