@@ -120,12 +120,15 @@ bench uses it. The low bench has no level shifter and gave identical figures at 
 | low, every corner | dead_fall, dead_rise, cx_lead | 191.6, 152.8, 106.4 ps at slow | identical |
 | tran_fast, typical | rise_ps, fall_ps | 320.6, 306.2 | 321.3, 307.5 |
 | tran_fast, typical | startup_ns, power_mw | 2.32, 362.58 | 2.39, 362.61 |
+| tran_fast, slow | rise_ps, fall_ps, swing_pct | 522.9, 478.2, 98.18 | 521.8, 484.1, 97.98 |
+| tran_fast, slow | startup_ns, delay_ps | 11.10, 2319 | 11.11, 2330 |
+| hold, fast, in_start 0 and 1 | powerup_dev_pct, hold_dev_pct, overlap_v, iq_vddh_ua | not run | 0.0028, 0.000055, 21 uV, 145.1 |
 | ls, slow | tpd_max_ps, skew_ps, skewb_ps | 308.3, -17.5, -31.3 | 309.3, -19.2, -31.3 |
 | ls, fast_hot | tpd_max_ps, skew_ps, skewb_ps | 143.1, 28.2, 23.9 | 144.3, 27.7, 24.0 |
 | ls, slow and fast_hot | powerup_q_v, imid_ua | 0.55 mV, 0.058 uA at slow | 0.27 mV, 0.058 uA at slow |
 
 The commands were `signoff sim signoff/ocostack.toml BENCH --corner CORNER -j 2` (slice, ls,
-low) and `signoff sim signoff/ocostack.toml tran_fast --corner typical --samples 0`.
+low, hold) and `signoff sim signoff/ocostack.toml tran_fast --corner CORNER --samples 0`.
 
 - **Open:** the power-up deck has no mismatch samples, and ramps other than 1 us were not run
   on the whole driver.
