@@ -130,5 +130,9 @@ bench uses it. The low bench has no level shifter and gave identical figures at 
 The commands were `signoff sim signoff/ocostack.toml BENCH --corner CORNER -j 2` (slice, ls,
 low, hold) and `signoff sim signoff/ocostack.toml tran_fast --corner CORNER --samples 0`.
 
-- **Open:** the power-up deck has no mismatch samples, and ramps other than 1 us were not run
-  on the whole driver.
+At slow_cold and fast_hot, 5.5 V, VMID -3 %, VMID and VDDH ramps of 10 and 100 ns
+(`--at ramp=1e-8,1e-7`) latch q low 6 to 43 ns into the ramp, with OUT at most 0.64 V during the
+10 ns ramps and a peak of 2.855 V. Four mismatch samples at slow_cold, 5.5 V, VMID -3 %
+(`--samples 4`) latch at 0.338 to 0.341 us and peak at 2.849 to 2.856 V.
+
+The other settings were not run with mismatch, and neither were ramps longer than 1 us.
