@@ -103,6 +103,13 @@ qb above 90 % of VMID.
 | fast_hot | -3 % | 2.853 | 0.231 | 0.62 | 0.25 |
 | fast_hot | +3 % | 2.854 | 0.219 | 0.62 | 0.25 |
 
+At slow_cold and fast_hot, 5.5 V, VMID -3 %, VMID and VDDH ramps of 10 and 100 ns
+(`--at ramp=1e-8,1e-7`) latch q low 6 to 43 ns into the ramp, with OUT at most 0.64 V during the
+10 ns ramps and a peak of 2.855 V. Four mismatch samples at slow_cold, 5.5 V, VMID -3 %
+(`--samples 4`) latch at 0.338 to 0.341 us and peak at 2.849 to 2.856 V.
+
+The other settings were not run with mismatch, and neither were ramps longer than 1 us.
+
 ## Other rows
 
 Before is commit ec3f95f and after is the fix, each with the drawn stack extracted where the
@@ -127,12 +134,5 @@ bench uses it. The low bench has no level shifter and gave identical figures at 
 | ls, fast_hot | tpd_max_ps, skew_ps, skewb_ps | 143.1, 28.2, 23.9 | 144.3, 27.7, 24.0 |
 | ls, slow and fast_hot | powerup_q_v, imid_ua | 0.55 mV, 0.058 uA at slow | 0.27 mV, 0.058 uA at slow |
 
-The commands were `signoff sim signoff/ocostack.toml BENCH --corner CORNER -j 2` (slice, ls,
-low, hold) and `signoff sim signoff/ocostack.toml tran_fast --corner CORNER --samples 0`.
-
-At slow_cold and fast_hot, 5.5 V, VMID -3 %, VMID and VDDH ramps of 10 and 100 ns
-(`--at ramp=1e-8,1e-7`) latch q low 6 to 43 ns into the ramp, with OUT at most 0.64 V during the
-10 ns ramps and a peak of 2.855 V. Four mismatch samples at slow_cold, 5.5 V, VMID -3 %
-(`--samples 4`) latch at 0.338 to 0.341 us and peak at 2.849 to 2.856 V.
-
-The other settings were not run with mismatch, and neither were ramps longer than 1 us.
+The commands were `signoff sim signoff/ocostack.toml BENCH --corner CORNER` with -j 1 or -j 2
+(slice, ls, low, hold) and `signoff sim signoff/ocostack.toml tran_fast --corner CORNER --samples 0`.
