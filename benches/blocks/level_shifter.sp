@@ -29,7 +29,7 @@ xpib ab inab vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
 vimid vmid vmid_dut 0
 xdut a ab q qb vmid_dut 0 level_shifter
 xloadq ql q 0 vmid loadinv
-xloadqb qbl qb 0 vmid loadinv
+xwqb qb 0 cparasitic c=5f
 
 * OTHER EIGHT SHIFTERS
 * Copies 1 and 2 see one input lowered by vt_shift, which acts as a threshold raised by the same
@@ -43,18 +43,15 @@ vimb a3 a pwl(0 {imbalance} 1.1u {imbalance} 1.12u 0)
 x3 a3 ab q3 qb3 vmid 0 level_shifter
 x4 a ab q4 qb4 vmid 0 level_shifter m=5
 xload1q q1l q1 0 vmid loadinv
-xload1qb qb1l qb1 0 vmid loadinv
 xload2q q2l q2 0 vmid loadinv
-xload2qb qb2l qb2 0 vmid loadinv
 xload3q q3l q3 0 vmid loadinv
-xload3qb qb3l qb3 0 vmid loadinv
 xload4q q4l q4 0 vmid loadinv m=5
-xload4qb qb4l qb4 0 vmid loadinv m=5
 
 * LOW DRIVER FIRST STAGE
+* q drives the low driver's NAND input (xsn1, xsp1) with en high, and qb only its wire.
 .subckt loadinv out in vss vmid
-xn out in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xp out in vmid vmid sg13_hv_pmos w=8u l=0.4u ng=1
+xn out in vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+xp out in vmid vmid sg13_hv_pmos w=16u l=0.4u ng=4
 .ends loadinv
 
 * The default reltol of 1e-3 stops with "timestep too small" in the microsecond supply ramp, so

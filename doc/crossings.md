@@ -24,9 +24,9 @@ this note, on 2026-12-21. Every figure is the worst over the bench's settings at
 |---|---|---|---|---|
 | bias_vbn | 0.51 to 0.53 | 0.521 | 0.521 | 0.521 |
 | buffer_skew | <= 20 ps | 12.9 ps | 15.2 ps | 11.9 ps |
-| ls_delay | <= 350 ps | 158 ps | 308 ps | 113 ps |
-| ls_skew | -40 to 40 ps | **58.8 ps** | -17.5 ps | 28.2 ps |
-| ls_skewb | -40 to 40 ps | **57.8 ps** | -31.3 ps | 25.8 ps |
+| ls_delay | <= 350 ps | 182 ps | 344 ps | 129 ps |
+| ls_skew | -40 to 40 ps | **51.5 ps** | -29.0 ps | 20.2 ps |
+| ls_skewb | -40 to 40 ps | **64.8 ps** | 21.1 ps | 37.3 ps |
 | low_dead_fall | 50 to 200 ps | 126 ps | 167 ps | 137 ps |
 | low_dead_rise | 50 to 200 ps | 132 ps | 128 ps | 132 ps |
 | low_cx_lead | >= 0 ps | 65 ps | 117 ps | 26 ps |
@@ -61,8 +61,9 @@ crossings:spec:ROW.
   does at slow and slow_cold. The sequence is meant to hold for every pulse of 400 ps or more, so
   both cases are misses of the switching sequence, not of the bench.
 - **The level shifter's skew at fast_hot_low.** With fast devices at 85 C and VMID at 2.32 V the
-  shifter's rising output lags its falling output by 59 ps. At fast_slow_passives, with VMID at 2.83 V,
-  it holds 28 ps.
+  shifter's rising output lags its falling output by 52 ps. At fast_slow_passives, with VMID at 2.83 V,
+  it holds 20 ps. The ls rows here come from the bench with q loaded by the low driver's input and
+  qb by its wire alone, as in the driver (the power-up analysis found the bench's old inverter on qb).
 - **Dead time and ramp spread with passives opposite to the devices.** The turn-on delays and ramps
   are made from rppd and cap_cmim. With slow passives and fast devices gn's ramp lengthens to
   194 ps, and with fast passives and slow devices the longest falling dead time reaches 203 ps. In

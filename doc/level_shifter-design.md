@@ -131,6 +131,13 @@ harder and pushes toward q high. A separate run put 20 mV against the skew on al
 that take part at once (xpq, xkq, xkn, xpqb, xkqb, xnq, xnqb, xdq, xdqb), and q still came up at
 0 at every corner. The same run with 40 mV also passed at typical and fast_hot.
 
+In the driver that was not enough. The low driver's input PMOS holds q near half of VMID while
+VMID ramps with VDD off, and qb, which carries only its wire, stays near a quarter, so xkn stays
+off and the latch came up with q high. The node undriven now follows VMID through a 24 fF
+cap_cmim while neither a nor ab is high, and xuq holds q low through it. Once VDD is up, a or ab
+is always high and holds undriven at 0 through xua or xub. The bench loads q with the low
+driver's input stage and qb with 5 fF of wire, as the driver does.
+
 ## Limits
 
 - An input pulse shorter than the delay can leave gq part of the way down with q still low. xpq
@@ -146,8 +153,8 @@ that take part at once (xpq, xkq, xkn, xpqb, xkqb, xnq, xnqb, xdq, xdqb), and q 
 
 `benches/blocks/level_shifter.sp` (bench ls) drives two lv inverters of 24 um and 48 um from
 complementary pulse sources through 50 ohm, so that a and ab arrive together as they do from
-input_buffer. The device under test and eight more shifters load them, and each output has its hv
-inverter. Copies 1 and 2 have a and ab lowered by vt_shift (default 10 mV) for the mismatch
+input_buffer. The device under test and eight more shifters load them. Each q carries the low
+driver's input stage and the device under test's qb carries 5 fF of wire. Copies 1 and 2 have a and ab lowered by vt_shift (default 10 mV) for the mismatch
 figures. Copy 3 has imbalance (default 20 mV) on a during power-up, and copy 4 stands for the
 remaining five with m=5. A run takes about 10 s.
 

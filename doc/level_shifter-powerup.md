@@ -10,3 +10,8 @@
   rising edge of q loses under 5 ps.
 - A weak PMOS from VMID to gq, always on, also stopped the copied ramp current. It fights xdq on
   every rising edge, though, and cost 20 ps at slow, so the diode stays.
+- In the driver the low driver's input PMOS (16 um) holds q near half of VMID during the ramp, so
+  xkn stayed off, the latch came up with q high and all eight slices flipped at once near 0.55 us,
+  which stopped the VDD-last power-up deck. undriven, a node that follows VMID through 24 fF while
+  a and ab are both low, now drives xuq, which holds q low until VDD is up. The cause and the runs
+  are in the note on the VDD-last power-up deck.
