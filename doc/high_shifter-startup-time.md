@@ -24,3 +24,13 @@
      up halfway, sa and sd both near mid-domain, in a 10 ns ramp at slow. se now buffers it.
   4. A transmission gate in place of 2: no threshold, but its 400 um of gates on the latch slowed
      the release to 11.9 ns at slow.
+- **Late release at slow, 10 ns ramp:** the whole driver's start-up at slow was 11.1 ns against
+  10 ns (tran_fast). There the latch releases only at the end of the ramp, and st then followed
+  through 10 kohm and about 1 pF, so xsup held x near VDDH for some 10 ns more. The first falling
+  edges of sp took x only to 3.0 to 3.3 V, and gp switched partly until x came free. xrst is now
+  5 kohm: start-up at slow falls to 3.06 ns, and the edges there move from 523 / 472 ps to
+  482 / 447 ps, because x has settled by the window (`signoff sim signoff/ocostack.toml tran_fast
+  --corner slow --samples 0`, scratch copy with the enable buffer). At typical start-up is
+  2.17 ns and the edges 314 / 299 ps against 319 / 305 ps. hs_startup at every corner gives
+  1.36 to 2.21 ns, 1.38 to 3.73 ns over its mismatch samples, and x at the first edge 93 % or more
+  of the domain. hs_powerup stays at 0.564 V at slow_cold, as before.
