@@ -23,7 +23,8 @@ and the output stack is drawn in Magic.
 | Block | File | Function |
 |---|---|---|
 | input_buffer | cells/input_buffer.sp | gates IN with run, skew-matched a and ab for nine shifters, f and fb from fast |
-| level_shifter | cells/level_shifter.sp | 0..VDD to 0..VMID, pulsed pull-ups, powers up with q low |
+| level_shifter | cells/level_shifter.sp | 0..VDD to 0..VMID, pulsed pull-ups, holds q low while VMID ramps with VDD off |
+| enable_buffer | cells/enable_buffer.sp | squares up the range enable of slices 2 to 7 |
 | low_driver | cells/low_driver.sp | enable gating, sp, gn with an RC turn-on delay and an rppd-limited ramp, the x clamp line's enables |
 | high_shifter | cells/high_shifter.sp | coupling capacitor, divider, keeper, start-up latch, gp with an RC dead time and an rppd-limited ramp |
 | clamp_lines, clamp_load | cells/clamp_lines.sp | the drivers of the clamp lines cx and cy in slices 0 and 1, and their gate load in the other slices |
@@ -81,6 +82,7 @@ make tran RANGE=fast CORNER=slow VDDH=4.5 TEMP=-40    # one top-level transient,
 make tran RANGE=econ NETLIST=pex                      # the same on the extracted stack
 make mc RANGE=fast VDD=1.08                           # 50 fixed-seed mismatch samples at slow_cold
 make block BENCH=slice CORNER=fast                    # one block bench
+make crossings                                        # block benches at the crossings, outside CI
 make layout drc lvs pex                               # draw, check and extract the output stack
 make test                                             # the project's tests, then signoff on every configuration
 ```
