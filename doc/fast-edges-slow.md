@@ -37,6 +37,8 @@ the on-going gate reaches its threshold.
 | tran_fast, slow | fall | 264 | 146 | 86 | 208 | 185 | 478 | 24 % |
 | tran_fast, typical | rise | 127 | 71 | 15 | 165 | 140 | 321 | 13 % |
 | tran_fast, typical | fall | 169 | 125 | 11 | 182 | 113 | 306 | 13 % |
+| tran_fast, fast | rise | 102 | 77 | -12 | 137 | 106 | 231 | 7 % |
+| tran_fast, fast | fall | 123 | 110 | -18 | 171 | 66 | 219 | 6 % |
 | tran_fast, slow, window at 60.5 ns | rise | 175 | 66 | 60 | 185 | 198 | 443 | 19 % |
 | tran_fast, slow, window at 60.5 ns | fall | 222 | 147 | 43 | 195 | 189 | 428 | 18 % |
 
@@ -45,7 +47,7 @@ commit ec3f95f (the slice_rise and slice_fall figures of those runs). The tran_f
 `signoff sim signoff/ocostack.toml tran_fast --corner C --samples 0` on the same commit (523/478 ps
 at slow, 321/306 ps at typical, 231/219 ps at fast), with the gates read from a copy of each run's
 deck that also saves gn, gp, the clamp lines, the drains and x. The last two rows come from the
-same copy at slow with its window moved to 60.5 ns. tran_fast at fast was not broken down.
+same copy at slow with its window moved to 60.5 ns.
 
 ### What the waveforms show
 
