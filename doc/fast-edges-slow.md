@@ -187,8 +187,8 @@ The aim was to release the on-going mid node as its gate reaches threshold, inst
 
 ### 1d with 3b, every row
 
-1d and 3b together (the low driver of 1d and xcxu at 390 um) ran every slice row at slow,
-slow_cold, typical and fast, the low driver's bench at every corner, tran_fast at slow and
+1d and 3b together (the low driver of 1d and xcxu at 390 um) ran every slice row at every
+corner, the low driver's bench at every corner, tran_fast at slow and
 typical, and stress at fast, 5.5 V and VMID +3 %. The table gives the worst value over the runs of
 each row, ec3f95f first:
 
@@ -212,7 +212,10 @@ At slow and slow_cold the duty 80 run has no value on either tree, because the 4
 is dropped (on the pending list), so the dead-time and lead rows have no figure there. At
 slow_cold the edges went from 369/337 ps to 342/311 ps, the falling dead time from 170 to 210 ps
 to 118 to 163 ps, slice_stress held 3.17 V where it ran (3.20 V before), and slice_ramp_gp fell
-from 157.5 ps to 149.4 ps, under its row. fast_hot was not finished.
+from 157.5 ps to 149.4 ps, under its row. At fast_hot and duty 20 the falling dead time fell to
+18 ps (107 ps before). In the 400 ps high phase sd only came down to 0.59 V, and ub, which the
+12 um xup1 now lifts against 144 um of gate, reached 2.36 V of 2.80 V, so nu never rose above
+2.15 V and xgu stayed partly on until the next falling edge.
 The low driver's bench (`signoff sim signoff/ocostack.toml low --corner
 typical,slow,slow_cold,fast,fast_hot`) met its rows on both trees: low_dead_fall 111 to 192 ps,
 then 98 to 133 ps, low_dead_rise 111 to 153 ps, then 98 to 126 ps, low_cx_lead 28 ps, then 23 ps
@@ -233,9 +236,8 @@ vddh=5.5 --at vmid_pct=3`, each from a copy of the tree. The stress peak of 1d a
 of a parked segment's mn1 (xseg5) at 42.16 ns, in the economy range, so it comes from 3b, since 1d
 alone holds 3.283 V there.
 
-The combination therefore breaks three figures that ec3f95f meets: slice_dead_fall at typical
-(67 ps at duty 20, the partly emptied RC of 1c), slice_ramp_gp at slow_cold, and stress at fast
-(3b). It also adds 38 mW at typical (25 mW from 1d, mostly the longer overlap of xgu and xgd) and
+The combination therefore breaks figures that ec3f95f meets: slice_dead_fall at typical (67 ps)
+and fast_hot (18 ps), both at duty 20, slice_ramp_gp at slow_cold, and stress at fast (3b). It also adds 38 mW at typical (25 mW from 1d, mostly the longer overlap of xgu and xgd) and
 moves the duty error by about -3 % at slow. Neither attempt went into the cells.
 
 ## Status
