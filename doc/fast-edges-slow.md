@@ -237,8 +237,9 @@ of a parked segment's mn1 (xseg5) at 42.16 ns, in the economy range, so it comes
 alone holds 3.283 V there.
 
 The combination therefore breaks figures that ec3f95f meets: slice_dead_fall at typical (67 ps)
-and fast_hot (18 ps), both at duty 20, slice_ramp_gp at slow_cold, and stress at fast (3b). It also adds 38 mW at typical (25 mW from 1d, mostly the longer overlap of xgu and xgd) and
-moves the duty error by about -3 % at slow. Neither attempt went into the cells.
+and fast_hot (18 ps), both at duty 20, slice_ramp_gp at slow_cold, and stress at fast (3b). It
+also adds 38 mW at typical (25 mW from 1d, mostly the longer overlap of xgu and xgd) and moves the
+duty error by about -3 % at slow. Neither attempt went into the cells.
 
 ## Status
 
