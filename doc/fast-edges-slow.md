@@ -162,7 +162,10 @@ would allow 2.86 V there. A copy of the slice bench set vbn to max(0.52 VDDH, 2.
 min(0.48 VDDH, VDDH - 2.86 V) and fed them through 10 ohm. At 5.5 V the taps are unchanged, so the
 stress rows are not touched. cascode_bias is ratiometric today and would need a reference to do
 this. At slow the edges came to 380/388 ps against 417/403 ps, and the tail shrank from 195 ps and
-179 ps to 166 ps and 168 ps. Most of the edge is still spent before mp2 and mn2 conduct. A first
+179 ps to 166 ps and 168 ps. Most of the edge is still spent before mp2 and mn2 conduct. At
+typical, where vbn becomes 2.86 V in place of 2.60 V, the edges came to 283/270 ps against
+296/274 ps. At 5.5 V, and so at fast and in every stress row, the bench is the same as before, and
+it was not rerun there. A first
 run through the bench's 1 kohm feed left vbn at 2.54 V in the window, because the tap's
 decoupling settles with about 40 ns, and is not counted.
 
