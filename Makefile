@@ -58,7 +58,7 @@ signoff:
 MAGIC_RC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS ?= 2
-LAYOUT_CONFIGS := signoff/output_stack.toml
+LAYOUT_CONFIGS := signoff/output_stack.toml signoff/high_shifter.toml
 DRAWN := build/layout/output_stack.gds build/layout/stack_segment.gds build/layout/high_shifter.gds
 DRAW = BLOCK=$(1) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/$(1).log 2>&1 \
 	  || { tail -n 5 build/layout/$(1).log; exit 1; }
@@ -87,14 +87,17 @@ pex: layout
 	$(MAKE) extract
 
 # Magic extracts every finger as a device of its own. The netlists that the benches simulate
-# join them again, with their drawn junction areas and every wiring capacitor kept.
-EXTRACTED := output_stack stack_segment
+# join them again, with their drawn junction areas and every wiring capacitor kept. Each cell is
+# named with the schematic file that its device names come from.
+EXTRACTED := output_stack:output_stack stack_segment:output_stack high_shifter:high_shifter
 
 extract: layout
-	signoff extract signoff/output_stack.toml $(EXTRACTED)
-	@for cell in $(EXTRACTED); do \
+	signoff extract signoff/output_stack.toml output_stack stack_segment
+	signoff extract signoff/high_shifter.toml high_shifter
+	@for pair in $(EXTRACTED); do \
+	  cell=$${pair%%:*}; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
-	    --names cells/output_stack.sp || exit 1; \
+	    --names cells/$${pair#*:}.sp || exit 1; \
 	done
 
 # NOT BUILT YET
