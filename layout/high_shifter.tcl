@@ -33,7 +33,7 @@ set size(xrbot) {w 0.5 l 185 bars 10}
 set size(xrst) {w 0.5  l 3.7}
 set size(xrn)  {w 10   l 9}
 set size(xrc)  {w 10   l 6}
-set size(xrg)  {w 10   l 3}
+set size(xrg)  {w 10   l 3.5}
 set size(xcb)  {w 30   l 45 columns 2 rows 2}
 set size(xcsa) {w 6    l 6}
 set size(xcsd) {w 6    l 6}
