@@ -171,6 +171,10 @@ finishes with errors 0 and a dead time of 168 / 188 ps, but the bench's no-overl
 the 200 ps pulse is too narrow for a time step and signoff voids the run (see the note on the
 overlap window).
 
+In the start-up bench hs_startup the drawn shifter gives mp1 0.551 V of source-gate voltage at
+slow_cold in a 10 ns ramp, against 0.55 V for hs_powerup (see the note on power-up). Start-up
+time and x at the first edge hold at slow, slow_cold and fast_hot.
+
 ## Run time
 
 | Run | Time |
