@@ -416,7 +416,6 @@ proc track_y {key net} {
 
 # PLACEMENT
 for {set row 0} {$row < $row_count} {incr row} {
-    set first {}
     foreach name [lindex $rows $row] {
         set this $item($name)
         if {[dict get $this type] eq "divider"} {
