@@ -252,23 +252,55 @@ let off_mean = sum_off/n_off
 * Wherever the data is low, mp1 must be off from the earliest moment the low side can turn gn
 * on (the longest D_off and 75 ps of dead time after sp rises) until gn turns off again (the
 * shortest D_off after sp falls). Short pulses are included.
+* The windows are worked out on the time vector and never passed through $&, which keeps six
+* digits (10 ps at 1.2 us) and once left a 15 ps window with no time step in it. gp is taken as
+* a straight line between time steps, as meas takes it, so its lowest value in a window is the
+* lowest of gp interpolated at both ends and at every step inside, whatever the window's width.
+* A window that reaches past the run cannot be measured. It is counted in overlap_unmeasured
+* and missed, and the overlap figure is then not printed.
 let overlap_min = 100
+let n_window = 0
+let n_unmeasured = 0
 let i = 0
 while i < n_edge - 1
   if d_edge[i] = 0
     let ta = t_sp[i] + off_max + 75p
     let tz = t_sp[i+1] + off_min
     if tz > ta
-      let gp_low = -1
-      meas tran gp_low min v(gp) from=$&ta to=$&tz
-      if gp_low < 0
-        let missed = missed + 1
+      let ends = vector(2)
+      let ends[0] = ta
+      let ends[1] = tz
+      let gp_ends = vector(2)
+      let k = 0
+      while k < 2
+        let t_end = ends[k]
+        let early = time le t_end
+        let t_lo = vecmax(early*time)
+        let t_hi = vecmin(early*1 + (1 - early)*time)
+        let lo = time eq t_lo
+        let hi = time eq t_hi
+        let g_lo = mean(lo*v(gp))/mean(lo)
+        let g_hi = mean(hi*v(gp))/mean(hi)
+        if t_hi > t_lo and t_hi < 1
+          let gp_ends[k] = g_lo + (g_hi - g_lo)*(t_end - t_lo)/(t_hi - t_lo)
+        else
+          let gp_ends[k] = -1
+        end
+        let k = k + 1
       end
-      let overlap_min = min(overlap_min, 100*(gp_low - vmid_dc)/dom)
+      if gp_ends[0] < 0 or gp_ends[1] < 0
+        let n_unmeasured = n_unmeasured + 1
+      else
+        let inside = (time gt ta)*(time lt tz)
+        let gp_low = min(min(gp_ends[0], gp_ends[1]), vecmin(inside*v(gp) + (1 - inside)*vddh_dc))
+        let overlap_min = min(overlap_min, 100*(gp_low - vmid_dc)/dom)
+        let n_window = n_window + 1
+      end
     end
   end
   let i = i + 1
 end
+let missed = missed + n_unmeasured
 
 * POWER-UP
 * gp as a share of its swing, and mp1's source-gate voltage, through the ramp once VDDH passes 1.5 V
@@ -352,7 +384,11 @@ echo "gp_rise_ps = $&gp_rise_ps"
 echo "cy_lead_ps = $&cy_lead_ps"
 echo "cy_release_ps = $&cy_release_ps"
 echo "cy_release_margin_ps = $&cy_release_margin_ps"
-echo "overlap_gp_min_pct = $&overlap_min"
+if n_unmeasured = 0
+  echo "overlap_gp_min_pct = $&overlap_min"
+end
+echo "overlap_windows = $&n_window"
+echo "overlap_unmeasured = $&n_unmeasured"
 echo "ramp_gp_min_pct = $&ramp_gp_min"
 echo "ramp_vsg_v = $&ramp_vsg"
 echo "cin_sp_ff = $&cin_sp_ff"
