@@ -80,20 +80,21 @@ drc lvs: layout
 	  signoff run $$config --only $@ -j $(JOBS) -v || exit 1; \
 	done
 
-pex: layout
+pex: extract
 	@for config in $(LAYOUT_CONFIGS); do \
 	  signoff run $$config --only $@ -j $(JOBS) -v || exit 1; \
 	done
-	$(MAKE) extract
 
 # Magic extracts every finger as a device of its own. The netlists that the benches simulate
 # join them again, with their drawn junction areas and every wiring capacitor kept. Each cell is
-# named with the schematic file that its device names come from.
+# named with the schematic file that its device names come from. signoff/high_shifter.toml
+# simulates the joined netlist, which does not exist yet here, so its extraction runs with the
+# joined netlist unset.
 EXTRACTED := output_stack:output_stack stack_segment:output_stack high_shifter:high_shifter
 
 extract: layout
 	signoff extract signoff/output_stack.toml output_stack stack_segment
-	signoff extract signoff/high_shifter.toml high_shifter
+	signoff extract signoff/high_shifter.toml high_shifter -D joined=
 	@for pair in $(EXTRACTED); do \
 	  cell=$${pair%%:*}; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
