@@ -70,5 +70,6 @@ xp4 gp pg vddh vddh sg13_hv_pmos w=150u l=0.4u ng=30     ; gp rise 90 to 150 ps 
 xp5 gp ng vddh vddh sg13_hv_pmos w=40u l=0.4u ng=8       ; holds gp through the dead time, and helps its rise
 xn4 gd ng vmid vss sg13_hv_nmos w=300u l=0.45u ng=60     ; wide, so that xrg and not xn4 sets the ramp
 xrg gp gd vss rppd w=10u l=3.5u                          ; 100 ohm, turn-on ramp 130 to 175 ps in the slice
+xcgd gd vddh cap_cmim w=4u l=4u                          ; 24 fF, keeps mp1's source-gate voltage under 0.55 V in a 10 ns supply ramp
 
 .ends high_shifter

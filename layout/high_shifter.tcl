@@ -38,6 +38,7 @@ set size(xcb)  {w 30   l 45 columns 2 rows 2}
 set size(xcsa) {w 6    l 6}
 set size(xcsd) {w 6    l 6}
 set size(xcst) {w 20   l 20}
+set size(xcgd) {w 4    l 4}
 
 # CONNECTIONS
 # Each terminal is a net and the side, up or down, towards which it leaves for its channel.
@@ -80,6 +81,7 @@ set pins(xrg)  {gp up gd up}
 set pins(xcsa) {sa down vmid down}
 set pins(xcsd) {vddh down sd down}
 set pins(xcst) {st down vmid down}
+set pins(xcgd) {gd down vddh down}
 
 set nmos {xkin xkfn xkcn xsan xsbn xsrn xsro xsen xpgs xngs xcns xpgn xngn xcnn xn4}
 set pmos {xkip xkfp xkcp xsap xsbp xsup xgps xsep xpge xpgp xp4 xp5}
@@ -90,7 +92,7 @@ set ports {sp gp pg cn st vmid vddh vss}
 # run of them ties its ring to the net given. The coupling capacitor stands left of the rows.
 set rows {
     {xrtop xrst xcsd xcsa xcst xpge}
-    {xkcp xkfp xkip xsup xpgp xp4 xp5 xgps xsap xsbp xsep}
+    {xkcp xkfp xkip xsup xpgp xp4 xp5 xgps xsap xsbp xsep xcgd}
     {xkcn xkfn xkin xsrn xsro xpgs xpgn xcns xcnn xngs xngn xrc xrn xn4 xrg xsen xsan xsbn}
 }
 set ties {{vddh down} {vddh up} {vss down}}
@@ -274,6 +276,9 @@ foreach row $rows {
                 }
                 set tab [expr {-[dict get $this plate] - 1.6}]
                 set half [dict get $this half_width]
+                if {2 * $half - 4.2 < 0.21} {
+                    error "$name: the tabs of both plates meet on metal5 under a capacitor this narrow"
+                }
                 terminal $row_index $name $top down [slot_at [expr {$x + $half - 1.8}]] $tab
                 terminal $row_index $name $bottom down [slot_at [expr {$x - $half + 1.2}]] $tab
             }

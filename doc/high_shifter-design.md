@@ -65,6 +65,10 @@ their drains.
   cn low. The stack xsrn/xsro pulls sd down once x is high and the domain has passed about
   1 V (0.97 V at typical in a 1 us ramp), sa rises and the latch holds. st follows sa through
   xrst and xcst (about 10 ns), so xsup keeps pulling x up to the end of a 10 ns ramp.
+  Below about 1.7 V of VDDH xgps does not conduct yet, and gp sits on the capacitance around
+  it. xcgd (24 fF from gd to VDDH) lifts gd and gp with VDDH there, so that mp1's source-gate
+  voltage stays under 0.55 V in a 10 ns ramp on the drawn block (see the layout note on
+  power-up).
 
 Every device stays within VDDH - VMID plus the kicks on its nodes, 3.19 V at most at VDDH 5.5 V.
 Lengths are the layout minimum except in the latch (0.5 to 2 um, so that each latch device has at
@@ -85,6 +89,7 @@ least 2 um2 of gate) and the keeper's capacitors.
 | xngn / xcnn | 60 um NMOS each | empty ng and cn as x rises |
 | xsup | 200 um PMOS | x pulled up through a 10 ns supply ramp |
 | xpge | 1000 um PMOS | start-up gate in series with xpgp |
+| xcgd | 24 fF cap_cmim | gp's level in a fast supply ramp, before xgps conducts |
 
 ## Testbenches
 
@@ -116,6 +121,7 @@ Delays are taken from sp's 50 % crossing to gp's 50 % crossing.
 | cy_lead_ps | cy's 50 % ahead of gp's 50 % as mp1 turns off, least |
 | cy_release_ps, cy_release_margin_ps | cy's 50 % after gp's 10 % point, and before gp's 50 % point, as mp1 turns on, least of each |
 | overlap_gp_min_pct | lowest gp, as a share of its swing, from the longest D_off plus 75 ps after sp rises until the shortest D_off after sp falls, every low interval |
+| overlap_windows, overlap_unmeasured | windows of the overlap figure measured, and those that reach past the run (overlap_gp_min_pct is then not printed) |
 | x_min_v, x_max_v | x - VMID least and x - VDDH most, after the ramp |
 | peak_v | largest \|Vgs\|, \|Vds\| or \|Vgd\| of the block's hv devices |
 | burst_vddh_ma, burst_vmid_ma, burst_power_mw | each supply's average current into the block over eight periods at 500 MHz (negative where it returns current), and the power they deliver |

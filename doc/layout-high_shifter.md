@@ -27,14 +27,15 @@ neighbouring MOS devices share the ring edge between them.
   and the bars of xrtop and xrbot alternate, so that a gradient along the block moves both halves
   alike. All four chain ends lie at the bottom, and both x ends face the channel below.
 - **PMOS row.** The keeper's PMOS devices (xkcp, xkfp, xkip), then xsup, xpgp, xp4, xp5 and xgps,
-  then the latch PMOS devices (xsap, xsbp, xsep). One n-well covers the row.
+  then the latch PMOS devices (xsap, xsbp, xsep). One n-well covers the row's devices. The
+  capacitor xcgd (gd to vddh) closes the row, and its tabs drop into the channel where gd runs.
 - **NMOS row.** The keeper's NMOS devices (xkcn, xkfn, xkin) directly below their PMOS partners,
   the release stack xsrn and xsro, then each pull-down on x with its start-up clamp beside it
   (xpgs and xpgn on pg, xcns and xcnn on cn, xngs and xngn on ng). The rppd resistors xrc and xrn
   follow, then the switch xn4 and xrg, and the latch NMOS devices (xsen, xsan, xsbn) close the row.
 
 The RC nodes are short in this order. ng joins xngn, xrn, xn4 and, one row up, xp5. cn joins
-xcnn, xcns and xrc. gd joins xn4 and xrg, which stand side by side.
+xcnn, xcns and xrc. gd joins xn4 and xrg, which stand side by side, and xcgd one row up.
 
 | Device | W / L (um) | Fingers x rows | Outline (um) | Row |
 |---|---|---|---|---|
@@ -42,6 +43,7 @@ xcnn, xcns and xrc. gd joins xn4 and xrg, which stand side by side.
 | xpge | 1000 / 0.40 | 40 x 5 | 33.8 x 31.5 | top |
 | xcst | cap_cmim 20 x 20 | | 21.2 x 21.2 | top |
 | xcsa, xcsd | cap_cmim 6 x 6 | | 7.2 x 7.2 | top |
+| xcgd | cap_cmim 4 x 4 | | 5.2 x 5.2 | PMOS |
 | xrtop, xrbot | rhigh 0.5 / 185 | 10 bars each | 31.4 x 19.4 | top |
 | xrst | rhigh 0.5 / 3.7 | | 0.5 x 4.6 | top |
 | xsup | 200 / 0.40 | 20 x 2 | 18.2 x 13.7 | PMOS |
@@ -105,15 +107,15 @@ capacitor's bottom plates. Places are from the block's lower left corner.
 | Figure | Value |
 |---|---|
 | DRC (kit KLayout deck, antenna and density rules not run) | no violation |
-| LVS (Magic and netgen through signoff) | 37 devices and 8 ports match |
+| LVS (Magic and netgen through signoff) | 38 devices and 8 ports match |
 | Area | 17,663 um2 |
-| Extracted wiring capacitance | 1,188 fF |
+| Extracted wiring capacitance | 1,203 fF |
 
 Wiring capacitance by net, from `signoff extract signoff/high_shifter.toml high_shifter`:
 
 | Net | x | sp | pg | ng | cn | gp | gd | pe | se | st |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fF | 233 | 65 | 135 | 107 | 23 | 49 | 57 | 234 | 236 | 84 |
+| fF | 236 | 65 | 137 | 107 | 23 | 52 | 59 | 234 | 230 | 84 |
 
 Most of it lies inside the devices. Magic counts the gate poly and gate bars of every finger
 against the contact strips beside them as wiring, 1.3 to 1.5 fF a finger. A copy of the layout
@@ -122,70 +124,77 @@ xngn and xcnn and the drain of xsup carry about 200 fF of it, so the routing on 
 30 fF. On ng xn4 and xp5 carry about 97 fF, and the routing adds about 10 fF. sp's 65 fF is
 mostly the bottom plates' own capacitance to the substrate, which the low driver carries.
 
-x carries about 1.3 pF of gates against 8.1 pF of coupling capacitance. With 233 fF more, x moves
+x carries about 1.3 pF of gates against 8.1 pF of coupling capacitance. With 236 fF more, x moves
 84 % of sp's swing instead of 86 %.
 
 ## Simulation of the drawn block
 
-`signoff/high_shifter.toml` runs the block bench `hs` on Magic's extraction of the shifter, one
-device a finger, with the joined extraction of one stack segment on gp. The clamp line driver
-clamp_lines is not drawn and comes in from its schematic as part of the fixture. Its rows are
-hs_errors, hs_stress (VDDH 5.5 V), hs_dead, hs_dead_max, hs_x_high and hs_x_low, and all of them
-are met.
+`signoff/high_shifter.toml` runs the block bench `hs` on the joined extraction of the shifter
+(`build/extracted/high_shifter.merged.spice`, see below), with the joined extraction of one stack
+segment on gp, at the models configuration's reltol of 1e-3. The clamp line driver clamp_lines is
+not drawn and comes in from its schematic as part of the fixture. Its rows are hs_errors,
+hs_stress (VDDH 5.5 V), hs_dead, hs_dead_max, hs_x_high and hs_x_low, and all of them are met.
 
-| Corner | errors | D_off mean (least-most) | dead, least / most | ramp | gp rise | cy lead | cy release after 10 % / before 50 % | x - rail (V) | peak at 5.5 V |
+| Corner | errors | D_off mean | dead, least / most | ramp | gp rise | cy lead | cy release after 10 % / before 50 % | x - rail (V) | peak at 5.5 V |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 161 (150-190) | 133 / 149 | 149-151 | 110 | 20 | 38 / 20 | -0.05 / +0.09 | 3.05 |
-| slow | 0 | 229 (218-310) | 170 / 194 | 175-180 | 150 | 37 | 56 / 20 | -0.07 / +0.12 | 3.09 |
-| slow_cold | 0 | 187 (170-240) | 152 / 183 | 158-161 | 110 | 30 | 37 / 30 | -0.05 / +0.11 | 3.16 |
-| fast | 0 | 114 (108-130) | 109 / 117 | 130-140 | 80 | 10 | 20 / 29 | -0.03 / +0.07 | 2.96 |
-| fast_hot | 0 | 145 (140-160) | 115 / 123 | 140-150 | 100 | 18 | 39 / 20 | -0.04 / +0.08 | 2.95 |
+| typical | 0 | 164 | 133 / 145 | 150-160 | 120 | 20 | 30 / 40 | -0.05 / +0.09 | 3.04 |
+| slow | 0 | 231 | 169 / 189 | 186-190 | 160 | 33 | 48 / 42 | -0.06 / +0.12 | 3.11 |
+| slow_cold | 0 | 188 | 154 / 182 | 168-171 | 130 | 20 | 30 / 49 | -0.05 / +0.11 | 3.15 |
+| fast | 0 | 115 | 114 / 120 | 130-140 | 90 | 9 | 20 / 40 | -0.03 / +0.07 | 2.96 |
+| fast_hot | 0 | 147 | 119 / 133 | 150-160 | 110 | 10 | 32 / 30 | -0.04 / +0.08 | 2.94 |
 
-Times in ps, from `signoff run signoff/high_shifter.toml -j 2`. hs_dead_max keeps 6 ps at slow.
-The first drawing, of the old design, missed edges at slow (see the note on its slow edges).
+Times in ps, from `signoff run signoff/high_shifter.toml -j 1`, which ends SIGNOFF PASS. hs_dead_max
+keeps 11 ps at slow. `signoff sim signoff/ocostack.toml hs` gives the same figures, since the top
+level simulates the same netlist at the same reltol.
 
-The schematic in the same configuration (`signoff sim signoff/high_shifter.toml hs --corner
-typical,slow,slow_cold,fast,fast_hot --schematic -j 2`, which also takes the schematic segment)
-gives a dead time of 146 / 166 ps at slow, 133 / 155 ps at slow_cold and 119 / 133 ps at typical.
-The drawn block adds 15 to 30 ps at these corners and under 10 ps at the fast ones. The
-extraction puts 107 fF on ng, most of it inside xn4, and 135 fF on pg, both of which lengthen the
-RC from pg. The joined netlist that the
-top level simulates gives 168 / 188 ps at slow (`signoff sim signoff/ocostack.toml hs --corner
-slow`).
+Until this change the configuration simulated Magic's own netlist, one device a finger, at reltol
+1e-4. On the drawing without xcgd that gave dead times of 133 / 149 ps at typical, 170 / 194 ps at
+slow, 152 / 183 ps at slow_cold, 109 / 117 ps at fast and 115 / 123 ps at fast_hot, and peaks of
+2.95 to 3.16 V, against 130 / 142, 168 / 188, 152 / 176, 112 / 118 and 117 / 124 ps and 2.94 to
+3.16 V on the joined netlist at 1e-3 (`signoff sim signoff/ocostack.toml hs`, same drawing). The
+two agree within 7 ps and 0.03 V.
 
-The ramp is 25 to 30 ps shorter than on the schematic (130 to 180 ps against 160 to 210 ps), so
-hs_ramp_max would hold and hs_ramp would miss at typical, fast and fast_hot. Short pulses still
-leave mp1 partly on at the slow corners (overlap_gp_min_pct 18 % at slow, 80 % at slow_cold), as
-on the schematic. Neither row is in this configuration.
+The schematic (`signoff sim signoff/ocostack.toml hs hs_startup --corner
+typical,slow,slow_cold,fast,fast_hot --schematic -j 1 --samples 0`) gives a dead time of 146 /
+165 ps at slow, 133 / 154 ps at slow_cold and 119 / 132 ps at typical, so the drawn block adds 13
+to 28 ps at these corners and 8 to 15 ps at the fast ones. The extraction puts 107 fF on ng, most
+of it inside xn4, and 137 fF on pg, both of which lengthen the RC from pg. Its ramp is 20 to 30 ps
+shorter than the schematic's (130 to 190 ps against 160 to 210 ps), so hs_ramp_max holds on the
+drawing where the schematic misses it at slow (210 ps), and hs_ramp misses at fast (130 ps). Short
+pulses leave mp1 partly on at the slow corners (overlap_gp_min_pct 9.5 % at slow, 59 % at
+slow_cold), as on the schematic.
+
+gp's rise reads 160 ps at slow against 150 ps for hs_gp_rise, as on the schematic. xcgd adds
+about 5 ps to it (see the note on power-up).
 
 ## Extracted netlists for the top level
 
 `make extract` also writes `build/extracted/high_shifter.merged.spice`, with the 480 extracted
 fingers joined into the 27 MOS devices of `cells/high_shifter.sp` under their schematic names
-and every wiring capacitor kept (see the note on joined fingers). `signoff/ocostack.toml` names
-it as `extracted` for high_shifter, so every top-level row simulates the drawn shifter.
+and every wiring capacitor kept (see the note on joined fingers). `signoff/ocostack.toml` and
+`signoff/high_shifter.toml` name it as `extracted` for high_shifter, so every row simulates the
+drawn shifter. signoff checks a named netlist against the schematic when it extracts, and the
+joined netlist is made from that extraction, so `make extract` runs `signoff extract` on
+`signoff/high_shifter.toml` with `-D joined=`, which leaves the key empty for that step.
 
-`signoff sim signoff/ocostack.toml hs --corner slow` runs on it in 46 s for both points. At VDDH
-5.5 V it gives errors 0, a dead time of 148 / 164 ps and a peak of 3.12 V. At VDDH 4.5 V the run
-finishes with errors 0 and a dead time of 168 / 188 ps, but the bench's no-overlap window after
-the 200 ps pulse is too narrow for a time step and signoff voids the run (see the note on the
-overlap window).
-
-In the start-up bench hs_startup the drawn shifter gives mp1 0.551 V of source-gate voltage at
-slow_cold in a 10 ns ramp, against 0.55 V for hs_powerup (see the note on power-up). Start-up
-time and x at the first edge hold at slow, slow_cold and fast_hot.
+The hs bench's no-overlap windows are now read at full resolution (see the note on the overlap
+window), so the slow run on the joined netlist is measured. In the start-up bench hs_startup the
+drawn shifter gave mp1 0.551 V of source-gate voltage at slow_cold in a 10 ns ramp, against
+0.55 V for hs_powerup, and xcgd brings it to 0.520 V (see the note on power-up).
 
 ## Run time
 
 | Run | Time |
 |---|---|
 | `make layout extract`, both blocks, from an empty build/layout and build/extracted | 27 to 34 s |
-| one hs run on Magic's extraction (480 fingers) | 7 to 9 min of CPU |
-| one hs run on the joined netlist or the schematic | 20 to 25 s |
-| `signoff run signoff/high_shifter.toml -j 2` | 34 to 36 min, 7 of them DRC |
+| one hs run on Magic's extraction (480 fingers), reltol 1e-4 | 5 to 9 min of CPU |
+| one hs run on the joined netlist, reltol 1e-3 | 18 to 25 s of CPU |
+| `signoff run signoff/high_shifter.toml`, Magic's extraction at 1e-4, `-j 2` | 63.5 CPU-min, 32 min, 6 of them DRC |
+| `signoff run signoff/high_shifter.toml`, joined netlist at 1e-3, `-j 1` | 4.2 CPU-min, 4.5 min, 1.6 of them DRC |
 
-The machine was shared with other simulations during every run. DRC took 25 s on a quiet
-machine and about 415 s under load.
+CPU time is user and system time of the whole command (`/usr/bin/time`), on a machine shared
+with other simulations, which also set how long DRC took (25 s on a quiet machine, 96 to 415 s
+under load).
 
 ## Changing sizes
 
