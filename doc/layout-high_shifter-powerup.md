@@ -54,7 +54,10 @@ xcgd from the same command with `--schematic`:
 | fast | 0.438 / 0.303 | 0.452 / 0.321 | 0.431 / 0.307 | 1.40 / 1.40 |
 | fast_hot | 0.333 / 0.152 | 0.347 / 0.164 | 0.331 / 0.157 | 1.46 / 1.45 |
 
-x at the first edge stays at 93 to 99 %, and no run has a bad edge.
+x at the first edge stays at 93 to 99 %, and no run has a bad edge. Over the 10 fixed-seed
+mismatch samples of hs_startup_mc (`signoff sim signoff/ocostack.toml hs_startup --corner
+slow,slow_cold,fast_hot --samples 10 --at ramp=1e-8 -j 1`) the drawn shifter with xcgd starts in
+1.45 to 1.76 ns, and mp1's source-gate voltage reaches 0.518 to 0.523 V at slow_cold.
 
 ## Cost in the switching
 
