@@ -64,7 +64,7 @@ their drains.
   to VDDH, xgps and xcys keep gp and cy high, and se cuts pg's pull-up (xpge) and holds pg, ng and
   cn low. The stack xsrn/xsro pulls sd down once x is high and the domain has passed about
   1 V (0.97 V at typical in a 1 us ramp), sa rises and the latch holds. st follows sa through
-  xrst and xcst (about 10 ns), so xsup keeps pulling x up to the end of a 10 ns ramp.
+  xrst and xcst (about 5 ns), so xsup keeps pulling x up to the end of a 10 ns ramp.
   Below about 1.7 V of VDDH xgps does not conduct yet, and gp sits on the capacitance around
   it. xcgd (24 fF from gd to VDDH) lifts gd and gp with VDDH there, so that mp1's source-gate
   voltage stays under 0.55 V in a 10 ns ramp on the drawn block (see the layout note on

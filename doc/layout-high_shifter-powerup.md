@@ -44,19 +44,21 @@ message there.
 
 Figures on the joined netlist, from `signoff sim signoff/ocostack.toml hs_startup --corner
 typical,slow,slow_cold,fast,fast_hot -j 1 --samples 0`, with the schematic of the cell without
-xcgd from the same command with `--schematic`:
+xcgd from the same command with `--schematic`. The schematic and "before" columns were run while
+xrst was still 10 kohm, and the last column has xrst at 5 kohm as well as xcgd. xrst moves the
+start-up time at slow by 30 ps and mp1's source-gate voltage by under 1 mV.
 
 | Corner | mp1 Vsg, 10 ns / 1 us ramp (V), schematic | drawn, before | drawn, with xcgd | start-up, 10 ns ramp (ns), before / with xcgd |
 |---|---|---|---|---|
-| typical | 0.431 / 0.271 | 0.448 / 0.290 | 0.425 / 0.276 | 1.53 / 1.52 |
-| slow | 0.421 / 0.238 | 0.441 / 0.256 | 0.418 / 0.242 | 1.81 / 1.75 |
-| slow_cold | 0.531 / 0.395 | 0.551 / 0.420 | 0.520 / 0.398 | 1.65 / 1.63 |
-| fast | 0.438 / 0.303 | 0.452 / 0.321 | 0.431 / 0.307 | 1.40 / 1.40 |
-| fast_hot | 0.333 / 0.152 | 0.347 / 0.164 | 0.331 / 0.157 | 1.46 / 1.45 |
+| typical | 0.431 / 0.271 | 0.448 / 0.290 | 0.425 / 0.276 | 1.53 / 1.50 |
+| slow | 0.421 / 0.238 | 0.441 / 0.256 | 0.418 / 0.242 | 1.81 / 1.78 |
+| slow_cold | 0.531 / 0.395 | 0.551 / 0.420 | 0.520 / 0.398 | 1.65 / 1.61 |
+| fast | 0.438 / 0.303 | 0.452 / 0.321 | 0.431 / 0.307 | 1.40 / 1.39 |
+| fast_hot | 0.333 / 0.152 | 0.347 / 0.164 | 0.331 / 0.157 | 1.46 / 1.44 |
 
 x at the first edge stays at 93 to 99 %, and no run has a bad edge. Over the 10 fixed-seed
 mismatch samples of hs_startup_mc (`signoff sim signoff/ocostack.toml hs_startup --corner
-slow,slow_cold,fast_hot --samples 10 --at ramp=1e-8 -j 1`) the drawn shifter with xcgd starts in
+slow,slow_cold,fast_hot --samples 10 --at ramp=1e-8 -j 1`, xrst at 10 kohm) the drawn shifter with xcgd starts in
 1.45 to 1.76 ns, and mp1's source-gate voltage reaches 0.518 to 0.523 V at slow_cold.
 
 ## Cost in the switching

@@ -45,7 +45,7 @@ xcnn, xcns and xrc. gd joins xn4 and xrg, which stand side by side, and xcgd one
 | xcsa, xcsd | cap_cmim 6 x 6 | | 7.2 x 7.2 | top |
 | xcgd | cap_cmim 4 x 4 | | 5.2 x 5.2 | PMOS |
 | xrtop, xrbot | rhigh 0.5 / 185 | 10 bars each | 31.4 x 19.4 | top |
-| xrst | rhigh 0.5 / 3.7 | | 0.5 x 4.6 | top |
+| xrst | rhigh 0.5 / 1.85 | | 0.5 x 2.75 | top |
 | xsup | 200 / 0.40 | 20 x 2 | 18.2 x 13.7 | PMOS |
 | xpgp | 350 / 0.40 | 35 x 2 | 29.9 x 13.7 | PMOS |
 | xp4 | 150 / 0.40 | 15 x 2 | 14.3 x 13.7 | PMOS |
@@ -190,10 +190,10 @@ drawn shifter gave mp1 0.551 V of source-gate voltage at slow_cold in a 10 ns ra
 | one hs run on Magic's extraction (480 fingers), reltol 1e-4 | 5 to 9 min of CPU |
 | one hs run on the joined netlist, reltol 1e-3 | 18 to 25 s of CPU |
 | `signoff run signoff/high_shifter.toml`, Magic's extraction at 1e-4, `-j 2` | 63.5 CPU-min, 32 min, 6 of them DRC |
-| `signoff run signoff/high_shifter.toml`, joined netlist at 1e-3, `-j 1` | 4.2 CPU-min, 4.5 min, 1.6 of them DRC |
+| `signoff run signoff/high_shifter.toml`, joined netlist at 1e-3, `-j 1` | 3.5 to 4.2 CPU-min, 3.6 to 4.5 min, 0.8 to 1.6 of them DRC |
 
 CPU time is user and system time of the whole command (`/usr/bin/time`), on a machine shared
-with other simulations, which also set how long DRC took (25 s on a quiet machine, 96 to 415 s
+with other simulations, which also set how long DRC took (25 s on a quiet machine, 49 to 415 s
 under load).
 
 ## Changing sizes
