@@ -58,8 +58,8 @@ start-up time at slow by 30 ps and mp1's source-gate voltage by under 1 mV.
 
 x at the first edge stays at 93 to 99 %, and no run has a bad edge. Over the 10 fixed-seed
 mismatch samples of hs_startup_mc (`signoff sim signoff/ocostack.toml hs_startup --corner
-slow,slow_cold,fast_hot --samples 10 --at ramp=1e-8 -j 1`, xrst at 10 kohm) the drawn shifter with xcgd starts in
-1.45 to 1.76 ns, and mp1's source-gate voltage reaches 0.518 to 0.523 V at slow_cold.
+slow,slow_cold,fast_hot --samples 10 --at ramp=1e-8 -j 1`) the drawn shifter with xcgd starts in
+1.44 to 1.79 ns, and mp1's source-gate voltage reaches 0.517 to 0.523 V at slow_cold.
 
 ## Cost in the switching
 

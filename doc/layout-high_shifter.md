@@ -182,6 +182,38 @@ window), so the slow run on the joined netlist is measured. In the start-up benc
 drawn shifter gave mp1 0.551 V of source-gate voltage at slow_cold in a 10 ns ramp, against
 0.55 V for hs_powerup, and xcgd brings it to 0.520 V (see the note on power-up).
 
+## Slice and low driver benches on the drawn shifter
+
+`signoff sim signoff/ocostack.toml slice low --corner typical,slow,slow_cold,fast,fast_hot -j 2
+--samples 0` on the joined netlist with xcgd gives the figures below, the worst over each row's
+settings. Times in ps.
+
+| Row | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| slice_dead_fall, least / most | 104 / 165 | 187 / 219 | 140 / 189 | 95 / 126 | 104 / 146 |
+| slice_dead_rise, least / most | 125 / 145 | 154 / 170 | 148 / 166 | 104 / 113 | 108 / 120 |
+| slice_ramp_gn, least / most | 166 / 170 | no figure | 175 / 176 | 160 / 161 | 157 / 160 |
+| slice_ramp_gp, least / most | 150 / 152 | no figure | 165 / 167 | 131 / 132 | 142 / 143 |
+| slice_cx_lead / slice_cy_lead | 56 / 13 | 115 / 27 | 83 / 21 | 28 / 4.9 | 45 / 7.2 |
+| slice_rise / slice_fall | 311 / 268 | no figure | 376 / 314 | 235 / 200 | 264 / 233 |
+| slice_stress (V) | 3.19 | 3.15 | 3.18 | 3.23 | 3.17 |
+| low_dead_fall / low_dead_rise | 137 / 149 | 186 / 183 | 159 / 175 | 110 / 121 | 122 / 130 |
+| low_cx_lead | 57 | 106 | 78 | 28 | 43 |
+
+At slow the 80 % and 50 % runs give no figure, and at slow_cold the 80 % runs, so the dead times
+and leads there come from the other duties. At 50 % duty the load's first measured fall reaches
+its 10 % point about 2.42 ns after the input edge, just past the bench's window of 2.45 ns. The
+cell without xcgd in the same deck (a scratch copy, the shifter's schematic put in) misses the same
+crossing, so the drawing does not cause it. The 80 % runs at slow and slow_cold drop the 400 ps
+low pulse, as on the schematic.
+
+Before xcgd, with the previous slice bench, the drawn shifter gave 184 / 232 and 162 / 179 ps of
+dead time at slow and 96 / 127 and 103 / 112 ps at fast, against 179 / 228, 165 / 181, 95 / 126
+and 105 / 114 ps with xcgd in the same bench. The low driver's dead times move by 4 ps or less.
+At VDDH 5.5 V and VMID -3 % (fast_hot, 20 % duty, a stress setting) cy's rise lags gp's by 1.4 ps
+on the drawn shifter (1.2 ps in the previous bench, 1.7 ps there before xcgd), where the
+schematic led by 2.4 ps in the previous bench. No row holds the lead at that setting.
+
 ## Run time
 
 | Run | Time |
