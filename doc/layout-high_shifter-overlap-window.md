@@ -24,11 +24,11 @@ takes it, so the lowest gp in a window is the lowest of gp interpolated at both 
 time step inside. That holds for a window of any width, so a short window needs no rule of its
 own. The rules are written in the bench:
 
-- every window that opens before it closes is measured, and a low pulse whose window closes
-  first (the 100 ps pulse, for one) has none, as before;
-- a window that reaches past the run cannot be measured. It is counted in `overlap_unmeasured`
+- Every window that opens before it closes is measured, and a low pulse whose window closes
+  first (the 100 ps pulse, for one) has none, as before.
+- A window that reaches past the run cannot be measured. It is counted in `overlap_unmeasured`
   and in `missed` (and so in `errors`), and `overlap_gp_min_pct` is then not printed at all, so
-  hs_no_overlap fails as a missing figure;
+  hs_no_overlap fails as a missing figure.
 - `overlap_windows` prints how many windows were measured.
 
 A first version took the lowest time step inside the window and counted a window with fewer
