@@ -104,8 +104,9 @@ end
 * MEASURED PERIODS
 * The pulses start 11 ns after the supplies have settled, past the start-up bound, and periods 1
 * to 4 are measured. Each figure is the worst over them. Every event of an edge is looked for
-* within one period from 0.5 ns after its input edge, since the delay to the gates can exceed a
-* period at the slow corners. Dead times and clamp leads must be found at every duty.
+* within one period from 0.65 ns after its input edge, since the delay to the gates can exceed a
+* period at the slow corners. The earliest event comes 0.76 ns after its input edge (fast) and the
+* latest 2.43 ns (slow, the load's 10 % point), so the window leaves about 0.1 ns at both ends. Dead times and clamp leads must be found at every duty.
 * At 20 and 80 % duty a short phase may end before a gate or the load finishes its swing, so
 * ramps, releases and load edges are required at 50 % duty only.
 let missing = 0
@@ -134,8 +135,8 @@ let k = 1
 while k < 5
   let t_up = tfirst + k*period
   let t_down = t_up + thigh
-  let t_up_from = t_up + 0.5n
-  let t_down_from = t_down + 0.5n
+  let t_up_from = t_up + 0.65n
+  let t_down_from = t_down + 0.65n
   let t_up_end = t_up_from + period - 0.05n
   let t_down_end = t_down_from + period - 0.05n
   set t_up = "$&t_up"

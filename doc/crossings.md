@@ -30,7 +30,9 @@ this note, on 2026-12-21. Every figure is the worst over the bench's settings at
 | low_dead_fall | 50 to 200 ps | 126 ps | 167 ps | 137 ps |
 | low_dead_rise | 50 to 200 ps | 132 ps | 128 ps | 132 ps |
 | low_cx_lead | >= 0 ps | 65 ps | 117 ps | 26 ps |
-| hs rows | | met | **no figure**, see below | met |
+| hs_no_overlap | >= 90 % | **84 %** | **7.8 %** | 95.8 % |
+| hs_gp_rise | <= 150 ps | 130 ps | **160 ps** | 90 ps |
+| other hs rows | | met | met | met |
 | hs_startup | <= 10 ns | 1.52 ns | 1.82 ns | 1.43 ns |
 | hs_powerup | <= 0.55 V | 0.343 V | 0.450 V | 0.466 V |
 | segment_stress | <= 3.3 V | 2.91 V | 3.06 V | 2.90 V |
@@ -74,9 +76,10 @@ crossings:spec:ROW.
 - **Edges.** The slice's 10-90 % edges into its quarter load miss 300 ps at fast_hot_low (306 ps
   rise) and at slow_fast_passives (368 / 340 ps), in line with the fast_rise and fast_fall misses
   at slow.
-- **The hs bench gives no figure at slow_fast_passives.** Its no-overlap window after the 200 ps
-  pulse is about 15 ps wide there and ngspice rounds the window's ends, so the measure finds no
-  point (the same fault as on the drawn shifter at slow). This is a fault of the bench, and the
-  shifter's other figures at that corner are not read.
+- **The high-side shifter after short pulses.** The hs rows were run again on the drawn shifter
+  once the bench read its no-overlap windows at full resolution (the first run gave no figure at
+  slow_fast_passives). After a 200 ps low pulse mp1 is still partly on (gp 7.8 % of its swing
+  from VMID at slow_fast_passives, 84 % at fast_hot_low), and gp rises in 160 ps at
+  slow_fast_passives, as at the locked slow corner.
 
 Nothing was mended at the crossings in this run. Stress holds at every crossing.
