@@ -18,7 +18,10 @@ every other block from its schematic.
 ## Results
 
 The runs below were made with the commands of `make crossings` on the tree of the commit that adds
-this note, on 2026-12-21. Every figure is the worst over the bench's settings at that corner.
+this note, on 2026-12-21, with the high-side shifter as a schematic. The hs rows and ls rows were
+run again later, on the drawn shifter with its bench's full-resolution windows and on the level
+shifter bench with the driver's loads. Every figure is the worst over the bench's settings at
+that corner.
 
 | Row | Limit | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|

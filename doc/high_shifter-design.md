@@ -54,7 +54,7 @@ their drains.
   body effect, above VMID. Until then xp5 holds gp at VDDH. Both paths share pg, so its own
   delay largely cancels in D_on - D_off.
 - **Turn-on ramp.** xn4 is wide (300 um), so once on it pulls gd close to VMID and gp falls
-  through xrg (85 ohm) with the time constant of xrg and mp1's gate, Miller charge included. The
+  through xrg (100 ohm) with the time constant of xrg and mp1's gate, Miller charge included. The
   fall is steepest at its start, which takes gp quickly to mp1's threshold, and then it ramps.
 - **Clamp line.** cy rises with xp4 through xcyp, a little ahead of gp. It falls through xcyn,
   whose gate cn follows pg through xrc (160 ohm), so cy's 50 % point lands between gp's 10 % and
@@ -83,7 +83,7 @@ least 2 um2 of gate) and the keeper's capacitors.
 | xrn | rppd 10 um x 9 um, 240 ohm | dead time |
 | xrc | rppd 10 um x 6 um, 160 ohm | cy's release in gp's ramp |
 | xn4 | 300 um NMOS | switch, small against xrg once on |
-| xrg | rppd 10 um x 3 um, 85 ohm | turn-on ramp |
+| xrg | rppd 10 um x 3.5 um, 100 ohm | turn-on ramp |
 | xp4 / xp5 | 150 / 40 um PMOS | gp's rise, and gp held through the dead time |
 | xcyp / xcyn | 300 / 250 um | cy into four y clamps (about 1.45 pF) |
 | xngn / xcnn | 60 um NMOS each | empty ng and cn as x rises |
