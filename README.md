@@ -9,7 +9,7 @@ AC-coupled level shifter with an rhigh divider and a keeper), so no static curre
 the halves of the supply. Each edge turns one half off with its mid-node clamp, lets the clamp
 move the stack drains, and then turns the other half on with an rppd-limited ramp, after a dead
 time made from an rppd and cap_cmim RC. The design is hand-written SPICE on the kit's devices,
-and the output stack is drawn in Magic.
+and the output stack and the high-side shifter are drawn in Magic.
 
 ```
             VDD  |  0..VMID                              |  VMID..VDDH
@@ -26,7 +26,7 @@ and the output stack is drawn in Magic.
 | level_shifter | cells/level_shifter.sp | 0..VDD to 0..VMID, pulsed pull-ups, holds q low while VMID ramps with VDD off |
 | enable_buffer | cells/enable_buffer.sp | squares up the range enable of slices 2 to 7 |
 | low_driver | cells/low_driver.sp | enable gating, sp, gn with an RC turn-on delay and an rppd-limited ramp, the x clamp line's enables |
-| high_shifter | cells/high_shifter.sp | coupling capacitor, divider, keeper, start-up latch, gp with an RC dead time and an rppd-limited ramp |
+| high_shifter | cells/high_shifter.sp, layout/high_shifter.tcl | coupling capacitor, divider, keeper, start-up latch, gp with an RC dead time and an rppd-limited ramp |
 | clamp_lines, clamp_load | cells/clamp_lines.sp | the drivers of the clamp lines cx and cy in slices 0 and 1, and their gate load in the other slices |
 | cascode_bias | cells/cascode_bias.sp | rppd ladder at 0.52 and 0.48 VDDH with compensated cap_cmim decoupling |
 | output_stack | cells/output_stack.sp, layout/output_stack.tcl | eight segments of mn1, mn2, mp2, mp1 with data-driven clamps, one shared rppd damping resistor, drawn |
@@ -83,7 +83,7 @@ make tran RANGE=econ NETLIST=pex                      # the same on the extracte
 make mc RANGE=fast VDD=1.08                           # 50 fixed-seed mismatch samples at slow_cold
 make block BENCH=slice CORNER=fast                    # one block bench
 make crossings                                        # block benches at the crossings, outside CI
-make layout drc lvs pex                               # draw, check and extract the output stack
+make layout drc lvs pex                               # draw, check and extract the output stack and the high-side shifter
 make test                                             # the project's tests, then signoff on every configuration
 ```
 
@@ -97,7 +97,7 @@ and `make datasheet` stop with an error, because those parts are not built yet.
 |---|---|
 | ngspice 45 with the kit's OSDI models | every simulation |
 | IHP SG13G2 under $PDK_ROOT | devices, corners, Magic technology and device generators |
-| Magic | draws the output stack from the kit's generators |
+| Magic | draws the output stack and the high-side shifter from the kit's generators |
 | KLayout's Python module ($PYTHON_EXE) | adds the resistor layers that Magic leaves out, and draws the layout pictures |
 | signoff | the project's sign-off: runs the benches at every corner, checks the drawn blocks (DRC, LVS with Magic and Netgen, extraction) and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending |
 | Python 3 with NumPy, pytest | the measurement script (scripts/measure.py), the finger merge (scripts/merge_fingers.py) and their tests |
