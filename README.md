@@ -34,46 +34,44 @@ and the output stack and the high-side shifter are drawn in Magic.
 
 ## Results
 
-Figures are from `signoff run signoff/ocostack.toml` in a clean-clone `bash .ci/run` of commit
-219f7cc on 2026-12-21, whose closing line was `SIGNOFF FAIL`, because signoff/pending had not yet
-been brought up to date; the items that failed are the ones now listed there. The output stack is
-simulated extracted (Magic's extraction with the fingers joined again, see the note on extracted
-fingers), and everything else from the schematic with junction areas and estimated wire loads.
+Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit 88348af on 2026-12-21
+(run CI-5), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
+and `SIGNOFF PASS output_stack`. The output stack and the high-side shifter are simulated from
+their extracted layouts (Magic's extraction with the fingers joined again, see the note on
+extracted fingers), and every other block from its schematic with junction areas and estimated
+wire loads. signoff labels these rows as schematic, because not every cell in them is drawn.
 Rows shown as open are on signoff/pending with their reasons.
 
 | Row | Limit | Typical | Worst corner | State |
 |---|---|---|---|---|
-| fast_rise | <= 300 ps | 333 ps | 549 ps at slow | open |
-| fast_fall | <= 300 ps | 304 ps | 476 ps at slow | open |
-| fast_swing | >= 95 % | 99.0 % | 97.8 % at slow | met |
-| econ_rise | <= 450 ps | 652 ps | 978 ps at slow | open |
-| econ_fall | <= 450 ps | 529 ps | 829 ps at slow | open |
-| stress | <= 3.3 V | 3.65 V | 3.96 V at slow_cold, in the economy range; the fast-range part of the same runs holds 3.10 to 3.20 V at every corner | open |
-| stress_mismatch (project) | <= 3.3 V | | 3.22 V over 12 samples at slow_cold, 5.5 V, fast range | met |
-| mc_swing | >= 95 % | | 96.4 % least over 50 samples at slow_cold | met |
-| mc_duty | +-8 % | | -1.6 % to -0.2 % over 48 of the 50 samples; 2 samples read 98 % through an edge-pairing fault of the measurement, mended since (see below) | open in that run |
-| power | <= 200 mW | 362 mW | typical only | open |
+| fast_rise | <= 300 ps | 330 ps | 510 ps at slow | open |
+| fast_fall | <= 300 ps | 296 ps | 441 ps at slow | open |
+| fast_swing | >= 95 % | 99.0 % | 98.2 % at slow | met |
+| econ_rise | <= 450 ps | 663 ps | 995 ps at slow | open |
+| econ_fall | <= 450 ps | 526 ps | 808 ps at slow | open |
+| stress | <= 3.3 V | 3.24 V | 3.28 V at fast, VMID +3 %, on a parked segment's mn1 | met |
+| stress_mismatch (project) | <= 3.3 V | | 3.27 V over 12 samples at slow_cold | met |
+| mc_swing | >= 95 % | | 98.6 % least over 50 samples at slow_cold | met |
+| mc_duty | +-8 % | | -2.0 % to -0.5 % over 50 samples at slow_cold | met |
+| power | <= 200 mW | 366 mW | typical only | open |
 | function_typical | 0 errors | 0 of 11 pulses | typical only | met |
-| function | 0 errors | 0 | at slow the driver starts too late for the window | open |
-| startup_time (project) | <= 10 ns | 2.3 ns | 11.1 ns at slow | open |
-| startup, hold, no_overlap | <= 5 %, 5 %, 0.3 V | 0.004 %, 0.0002 %, 0 V | 0.51 % hold at slow; fast and slow_cold stopped with "timestep too small", mended since | see below |
-| powerup_stress (project) | <= 3.3 V | | the VDD-last power-up deck stops with "timestep too small" near 0.55 us at 7 of 10 settings | open, not yet analysed |
-| iq_vddh (stretch) | <= 150 uA | 118 uA | 157 uA at fast_hot | printed only |
+| function | 0 errors | 0 | at slow a 700 ps low pulse comes out as a runt | open |
+| startup_time (project) | <= 10 ns | 2.2 ns | 3.0 ns at slow | met |
+| startup, hold, no_overlap | <= 5 %, 5 %, 0.3 V | 0.004 %, 0.0002 %, 30 uV | 0.006 %, 0.52 %, 40 uV at slow | met |
+| powerup_stress (project) | <= 3.3 V | 2.85 V | 2.85 V at fast | met |
+| iq_vddh (stretch) | <= 150 uA | 118 uA | 156 uA at fast_hot | printed only |
+| fast750_rise, fast750_fall (stretch) | <= 250 ps | 353 / 318 ps | no figure at slow and slow_cold, where pulses are lost | printed only |
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 
-The rows that the mends after that run touch are these. The hold, power-up and level-shifter
-decks stopped with "timestep too small" at fast and slow_cold under the models configuration's
-reltol of 1e-3, and now keep 1e-4 (hold at fast then gives 0.003 % after power-up, 0.0001 % in
-hold and 21 uV of overlap, `make hold CORNER=fast`). The edge measure now pairs input and output
-edges in order from the first correct edge, since at slow_cold the delay comes within 40 ps of a
-period. The low driver's turn-off enable was halved, which brought low_dead_rise from 215 to
-153 ps at slow (`make block BENCH=low CORNER=slow`).
+At fast the swing reads 100.04 %. The load still rings at about 2.5 GHz (bond wire and load) at
+the end of each half period, 20 to 35 mV above VDDH and below 0 V, and the figure takes the lowest
+high and highest low there (tran_fast at fast in the same run).
 
-The fast-range figure under stress is read from the same run folders, with the device scan of
-scripts/measure.py limited to the time before the range changes (33.6 ns). The one-segment stack
-bench (segment_stress) holds 3.05 V at most, and the economy stack bench
-3.09 V, both on the drawn stack. The slice bench (a clamp-owning slice and a plain one into their
-segments) holds 3.23 V at most where it runs.
+The drawn blocks have their own configurations. signoff/output_stack.toml (DRC, LVS, extraction
+and the one-segment bench on Magic's netlist) and signoff/high_shifter.toml (the same, with the
+high-side shifter's bench on the joined extraction) both ended SIGNOFF PASS. The planted faults are
+caught: the x clamp line driven from gn fails low_cx_lead at every corner, and a missing via in the
+output stack fails LVS.
 
 ## Use
 
@@ -105,13 +103,24 @@ and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## CI time
 
-| Run | Wall time | CPU time |
-|---|---|---|
-| tran_fast, one run, 8 runs sharing the machine | 100 to 140 s | the same |
-| stress, one run | about 4 min | the same |
-| hold, one run at reltol 1e-4 | about 9 min | the same |
-| `signoff run signoff/ocostack.toml` in the clean-clone run of 219f7cc, 8 cores | 51 min | about 6.7 CPU-hours |
+From run CI-5 (clean clone of 88348af, 8 cores). `make test` took 52 minutes (3140 s), of which
+the sign-off of ocostack took 48 minutes. The per-bench times are the sum of each run's wall time
+while eight shared the machine, so they are close to CPU time.
 
-The whole CI run is over the 30 minutes that the plan aims at. The 50 mismatch samples of
-tran_fast, the ten hold runs and the stress runs take most of it, and the decks now carry the
-switching sequence's RC nodes and sharp gate steps (see the note on simulation time).
+| Part | Runs | Minutes |
+|---|---|---|
+| tran_fast (5 corners and 50 mismatch samples) | 55 | 157 |
+| hold | 10 | 51 |
+| stress | 10 | 42 |
+| stress_mc | 12 | 30 |
+| func | 5 | 27 |
+| slice | 35 | 20 |
+| tran_econ, tran_750 | 10 | 31 |
+| every other ocostack bench | 115 | 22 |
+| signoff/output_stack.toml, its bench | 20 | 16 |
+| signoff/high_shifter.toml, its bench | 10 | 4 |
+
+The whole run is over the 30 minutes that the plan aims at. The 50 mismatch samples of tran_fast
+take about 40 % of it, since each one passes the supply ramp and the driver's start-up with all
+eight slices in the netlist. The slice and hold decks and the periodic decks were shortened in
+this issue (see the note on simulation time).
