@@ -116,7 +116,7 @@ while eight shared the machine, so they are close to CPU time.
 | func | 5 | 27 |
 | slice | 35 | 20 |
 | tran_econ, tran_750 | 10 | 31 |
-| every other ocostack bench | 115 | 22 |
+| every other ocostack bench | 110 | 22 |
 | signoff/output_stack.toml, its bench | 20 | 16 |
 | signoff/high_shifter.toml, its bench | 10 | 4 |
 
