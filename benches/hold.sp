@@ -18,17 +18,18 @@ rin in_src in 50
 * A 50 ns largest step lets the quiet spans go by quickly, and the source breakpoints
 * bring the step back down at every edge.
 * The default reltol of 1e-3 stops with "timestep too small" during the 1 us supply ramp at fast
-* and slow_cold, so the ramp runs at 1e-4 and the run goes on at 1e-3 once the supplies have
-* settled. At fast with IN low the figures stay within 0.001 % of VDDH of a run at 1e-4
-* throughout, with 2.2 times fewer time points.
+* and slow_cold, so the ramp runs at 1e-4 and the run goes on at 1e-3 from 0.1 us after the
+* ramp, once the supplies have settled. At fast with IN low the figures stay within 0.001 % of
+* VDDH of a run at 1e-4 throughout, with 2.2 times fewer time points.
 .option reltol=1e-4
+.csparam tolerance_at={ramp + 0.1u}
 .tran 50p 51.72u 0 50n uic
 .save v(in) v(load) v(vddh) i(vvddh)
 + v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4) v(xdut.gn5) v(xdut.gn6) v(xdut.gn7)
 + v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4) v(xdut.gp5) v(xdut.gp6) v(xdut.gp7)
 .control
 set num_threads=1
-stop when time > 1.1u
+stop when time > $&tolerance_at
 run
 delete all
 option reltol=1e-3

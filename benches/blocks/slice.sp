@@ -106,7 +106,8 @@ end
 * to 4 are measured. Each figure is the worst over them. Every event of an edge is looked for
 * within one period from 0.65 ns after its input edge, since the delay to the gates can exceed a
 * period at the slow corners. The earliest event comes 0.76 ns after its input edge (fast) and the
-* latest 2.43 ns (slow, the load's 10 % point), so the window leaves about 0.1 ns at both ends. Dead times and clamp leads must be found at every duty.
+* latest 2.43 ns (slow, the load's 10 % point), so the window leaves about 0.1 ns at both ends.
+* Dead times and clamp leads must be found at every duty.
 * At 20 and 80 % duty a short phase may end before a gate or the load finishes its swing, so
 * ramps, releases and load edges are required at 50 % duty only.
 let missing = 0

@@ -130,14 +130,18 @@ carries yet.
 ## Trials
 
 The row is met, so these are margin trials, not attempts towards an out-of-reach listing. Each
-is a scratch copy in benches/scratch/ that changes slices 0 and 1, or the enables of slices 2 and
-3, and leaves cells/ as it is.
+ran from a scratch copy of the driver's netlist (high_shifter, slice and ocostack, with a copy
+of the stress deck pointed at it) that changes slices 0 and 1, or the enables of slices 2 and
+3, and leaves cells/ as it is. The copies came with this note in commit a670cd0 and were
+removed after 3d7e8ba, since they had fallen behind the cells (they lack xcgd, added later).
+The exact changes are listed here, so a trial is made again by applying its change to a copy
+of the tree.
 
-- **ramp** (estress_ramp.inc): xrg in the high-side shifters of slices 0 and 1 goes from 3.5 um
+- **ramp**: xrg in the high-side shifters of slices 0 and 1 goes from 3.5 um
   to 8.75 um, about 250 ohm instead of 100 ohm, for a slower turn-on of mp1 in both ranges.
-- **dead** (estress_dead.inc): xrn in slices 0 and 1 goes from 9 um to 18 um, about 480 ohm
+- **dead**: xrn in slices 0 and 1 goes from 9 um to 18 um, about 480 ohm
   instead of 240 ohm, for a longer dead time before mp1 turns on in both ranges.
-- **four** (estress_four.inc): slices 2 and 3 get VMID on their enable in place of ens, so four
+- **four**: slices 2 and 3 get VMID on their enable in place of ens, so four
   segments run in the economy range.
 
 | Corner, VMID | Trial | Fast range peak (V) | Economy peak (V) | mp2 of segment 0, economy (V) | Fast rise / fall (ps) | Economy rise / fall (ps) |
@@ -195,8 +199,8 @@ the row's closest figures are on the parked segments' mid nodes (3.27 and 3.28 V
 | the miss and its time line | `signoff sim signoff/ocostack.toml stress --corner slow_cold --at vddh=5.5 --at vmid_pct=-3 -j 1` on a clean tree of b730aec (also ad9d3f0, same 3.97 V) |
 | the fix alone | the same on a clean tree of b5532e4 |
 | the figures with the buffer | the same at db6f4ca, for each corner and VMID error in the tables |
-| trials | `signoff sim benches/scratch/estress.toml stress_ramp --corner slow_cold --at vddh=5.5 --at vmid_pct=-3 -j 1`, and stress_dead, stress_four, typical, +3 % |
-| split peaks, edges, margin | `python3 benches/scratch/stress_split.py RUN` and `python3 benches/scratch/stress_timeline.py RUN --around 36.6e-9`, RUN being the run's folder under spec/ |
+| trials | at commit a670cd0, `signoff sim benches/scratch/estress.toml stress_ramp --corner slow_cold --at vddh=5.5 --at vmid_pct=-3 -j 1`, and stress_dead, stress_four, typical, +3 % |
+| split peaks, edges, margin | `python3 scripts/stress_split.py RUN` and `python3 scripts/stress_timeline.py RUN --around 36.6e-9`, RUN being the run's folder under spec/ |
 
 Every run used the extracted output stack (`make layout extract`) and the schematics of the
 other blocks.
