@@ -15,7 +15,7 @@ AT_FLAG := $(foreach setting,$(AT),--at $(setting))
 NETLIST_FLAG := $(if $(filter schematic,$(NETLIST)),--schematic,$(if $(filter pex,$(NETLIST)),,$(error NETLIST is schematic or pex)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tran mc block stress hold func crossings test unit signoff layout drc lvs pex extract model-check datasheet clean
+.PHONY: tran mc block power stress hold func crossings test unit signoff layout drc lvs pex extract model-check datasheet clean
 
 # DESIGN RUNS
 tran:
@@ -29,6 +29,15 @@ stress hold func:
 
 block:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
+
+# Power by block and item. The deck places every block at its own top level, which
+# scripts/flatten_top.py writes from the product netlist.
+build/power_top.inc: cells/ocostack.sp cells/slice.sp scripts/flatten_top.py
+	@mkdir -p build
+	$(PYTHON) scripts/flatten_top.py cells/ocostack.sp cells/slice.sp > $@.tmp && mv $@.tmp $@
+
+power: build/power_top.inc
+	signoff sim $(CONFIG) power --corner $(CORNER) --samples 0 $(NETLIST_FLAG) $(AT_FLAG)
 
 # Each block's own bench at the crossings that the locked corners leave out, outside CI.
 CROSSING_BENCHES := bias buffer ls low hs hs_startup stack_segment slice

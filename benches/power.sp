@@ -4,129 +4,22 @@ Ocostack power by block and item, fast range, 500 MHz into 4 pF
 .csparam settle={settle}
 
 * SUPPLIES, CONTROLS AND LOAD
-* The same as benches/include/driver.inc. This deck cannot include it, because it places the
-* driver's blocks at its own top level: .probe reads terminal currents of top-level instances only.
-vvdd vdd 0 pwl(0 0 {vdd_delay+1p} 0 {vdd_delay+ramp} {vdd})
-vvddh vddh 0 pwl(0 0 {ramp} {vddh})
-vvmid vmid_src 0 pwl(0 0 {ramp} {vddh/2*(1+vmid_pct/100)})
-rvmid vmid_src vmid 1
-vrun run_src 0 pwl(0 {vdd*run} {run_at} {vdd*run} {run_at+50p} {vdd*(1-run)})
-rrun run_src run 1k
-vfast fast_src 0 pwl(0 {vdd*fast} {fast_at} {vdd*fast} {fast_at+50p} {vdd*(1-fast)})
-rfast fast_src fast 1k
-cpad out 0 80f
-lbond out bond 1n
-rbond bond load 0.157
-cload load 0 {cload}
+.include $ROOT/benches/include/supplies.inc
 vin in_src 0 pulse(0 {vdd} {ramp + 0.5n} 50p 50p {0.5/freq-50p} {1/freq})
 rin in_src in 50
 
-* INPUT BUFFER AND ENABLE
-xbuffer in run fast a ab f fb vdd 0 input_buffer
-xenable f fb en enb vmid 0 level_shifter
-xens en ens vmid 0 enable_buffer
-
-* SLICES
-* cells/slice.sp eight times over. Slices 0 and 1 run from en = VMID and drive cx and cy through
-* their clamp_lines, as in cells/ocostack.sp.
-xshift0 a ab q0 qb0 vmid 0 level_shifter
-xlow0 q0 vmid gn0 sp0 ucx0 dcx0 vmid 0 low_driver
-xhigh0 sp0 gp0 pg0 cn0 st0 vmid vddh 0 high_shifter
-xshift1 a ab q1 qb1 vmid 0 level_shifter
-xlow1 q1 vmid gn1 sp1 ucx1 dcx1 vmid 0 low_driver
-xhigh1 sp1 gp1 pg1 cn1 st1 vmid vddh 0 high_shifter
-xshift2 a ab q2 qb2 vmid 0 level_shifter
-xlow2 q2 ens gn2 sp2 ucx2 dcx2 vmid 0 low_driver
-xhigh2 sp2 gp2 pg2 cn2 st2 vmid vddh 0 high_shifter
-xshift3 a ab q3 qb3 vmid 0 level_shifter
-xlow3 q3 ens gn3 sp3 ucx3 dcx3 vmid 0 low_driver
-xhigh3 sp3 gp3 pg3 cn3 st3 vmid vddh 0 high_shifter
-xshift4 a ab q4 qb4 vmid 0 level_shifter
-xlow4 q4 ens gn4 sp4 ucx4 dcx4 vmid 0 low_driver
-xhigh4 sp4 gp4 pg4 cn4 st4 vmid vddh 0 high_shifter
-xshift5 a ab q5 qb5 vmid 0 level_shifter
-xlow5 q5 ens gn5 sp5 ucx5 dcx5 vmid 0 low_driver
-xhigh5 sp5 gp5 pg5 cn5 st5 vmid vddh 0 high_shifter
-xshift6 a ab q6 qb6 vmid 0 level_shifter
-xlow6 q6 ens gn6 sp6 ucx6 dcx6 vmid 0 low_driver
-xhigh6 sp6 gp6 pg6 cn6 st6 vmid vddh 0 high_shifter
-xshift7 a ab q7 qb7 vmid 0 level_shifter
-xlow7 q7 ens gn7 sp7 ucx7 dcx7 vmid 0 low_driver
-xhigh7 sp7 gp7 pg7 cn7 st7 vmid vddh 0 high_shifter
-xcl0 ucx0 dcx0 pg0 cn0 st0 cx cy vmid vddh 0 clamp_lines
-xcl1 ucx1 dcx1 pg1 cn1 st1 cx cy vmid vddh 0 clamp_lines
-xcd2 pg2 cn2 vmid vddh 0 clamp_load
-xcd3 pg3 cn3 vmid vddh 0 clamp_load
-xcd4 pg4 cn4 vmid vddh 0 clamp_load
-xcd5 pg5 cn5 vmid vddh 0 clamp_load
-xcd6 pg6 cn6 vmid vddh 0 clamp_load
-xcd7 pg7 cn7 vmid vddh 0 clamp_load
-
-* SLICE WIRE LOADS
-xwq0 q0 0 cparasitic c=5f
-xwqb0 qb0 0 cparasitic c=5f
-xwsp0 sp0 0 cparasitic c=8f
-xwq1 q1 0 cparasitic c=5f
-xwqb1 qb1 0 cparasitic c=5f
-xwsp1 sp1 0 cparasitic c=8f
-xwq2 q2 0 cparasitic c=5f
-xwqb2 qb2 0 cparasitic c=5f
-xwsp2 sp2 0 cparasitic c=8f
-xwq3 q3 0 cparasitic c=5f
-xwqb3 qb3 0 cparasitic c=5f
-xwsp3 sp3 0 cparasitic c=8f
-xwq4 q4 0 cparasitic c=5f
-xwqb4 qb4 0 cparasitic c=5f
-xwsp4 sp4 0 cparasitic c=8f
-xwq5 q5 0 cparasitic c=5f
-xwqb5 qb5 0 cparasitic c=5f
-xwsp5 sp5 0 cparasitic c=8f
-xwq6 q6 0 cparasitic c=5f
-xwqb6 qb6 0 cparasitic c=5f
-xwsp6 sp6 0 cparasitic c=8f
-xwq7 q7 0 cparasitic c=5f
-xwqb7 qb7 0 cparasitic c=5f
-xwsp7 sp7 0 cparasitic c=8f
-
-* STACK AND BIAS
-xbias vddh vbn vbp 0 cascode_bias
-xstack gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 cx cy vbn vbp out vmid vddh 0 output_stack
-
-* DECOUPLING
-xdmid vmid 0 cap_cmim w=30u l=30u m=141
-xdhigh vddh vmid cap_cmim w=30u l=30u m=141
-xdvdd vdd 0 cap_cmim w=30u l=30u m=15
-
-* TOP WIRE LOADS
-xwa a 0 cparasitic c=50f
-xwab ab 0 cparasitic c=50f
-xwen ens 0 cparasitic c=40f
-xwcx cx 0 cparasitic c=60f
-xwcy cy 0 cparasitic c=60f
-xwgn0 gn0 0 cparasitic c=20f
-xwgn1 gn1 0 cparasitic c=20f
-xwgn2 gn2 0 cparasitic c=20f
-xwgn3 gn3 0 cparasitic c=20f
-xwgn4 gn4 0 cparasitic c=20f
-xwgn5 gn5 0 cparasitic c=20f
-xwgn6 gn6 0 cparasitic c=20f
-xwgn7 gn7 0 cparasitic c=20f
-xwgp0 gp0 0 cparasitic c=20f
-xwgp1 gp1 0 cparasitic c=20f
-xwgp2 gp2 0 cparasitic c=20f
-xwgp3 gp3 0 cparasitic c=20f
-xwgp4 gp4 0 cparasitic c=20f
-xwgp5 gp5 0 cparasitic c=20f
-xwgp6 gp6 0 cparasitic c=20f
-xwgp7 gp7 0 cparasitic c=20f
-xwout out 0 cparasitic c=30f
+* DRIVER
+* cells/ocostack.sp with its slices opened, written by scripts/flatten_top.py into the build
+* folder (make power), so that every block is a top-level instance. Slice K's blocks and nets
+* carry K: xshift0, xlow0, xhigh0, q0, sp0.
+.include $ROOT/build/power_top.inc
 
 * TERMINAL CURRENTS
 .probe i(xbuffer) i(xenable) i(xens) i(xbias) i(xstack) i(xdmid) i(xdhigh) i(xdvdd)
 .probe i(xshift0) i(xshift1) i(xshift2) i(xshift3) i(xshift4) i(xshift5) i(xshift6) i(xshift7)
 .probe i(xlow0) i(xlow1) i(xlow2) i(xlow3) i(xlow4) i(xlow5) i(xlow6) i(xlow7)
 .probe i(xhigh0) i(xhigh1) i(xhigh2) i(xhigh3) i(xhigh4) i(xhigh5) i(xhigh6) i(xhigh7)
-.probe i(xcl0) i(xcl1) i(xcd2) i(xcd3) i(xcd4) i(xcd5) i(xcd6) i(xcd7)
+.probe i(xc0) i(xc1) i(xl2) i(xl3) i(xl4) i(xl5) i(xl6) i(xl7)
 
 * Half a period past the window, where the last edge window can end
 .tran 5p {settle + 2.5/freq} 0 20p uic
@@ -147,10 +40,10 @@ xwout out 0 cparasitic c=30f
 .save xlow7:vmid#branch xlow7:gn#branch xlow7:sp#branch
 .save xhigh0:vmid#branch xhigh0:vddh#branch xhigh0:gp#branch
 .save xhigh1:vmid#branch xhigh1:vddh#branch xhigh1:gp#branch
-.save xcl0:vmid#branch xcl0:vddh#branch xcl0:cx#branch xcl0:cy#branch
-.save xcl1:vmid#branch xcl1:vddh#branch xcl1:cx#branch xcl1:cy#branch
-.save xcd2:vmid#branch xcd2:vddh#branch xcd3:vmid#branch xcd3:vddh#branch xcd4:vmid#branch xcd4:vddh#branch
-.save xcd5:vmid#branch xcd5:vddh#branch xcd6:vmid#branch xcd6:vddh#branch xcd7:vmid#branch xcd7:vddh#branch
+.save xc0:vmid#branch xc0:vddh#branch xc0:cx#branch xc0:cy#branch
+.save xc1:vmid#branch xc1:vddh#branch xc1:cx#branch xc1:cy#branch
+.save xl2:vmid#branch xl2:vddh#branch xl3:vmid#branch xl3:vddh#branch xl4:vmid#branch xl4:vddh#branch
+.save xl5:vmid#branch xl5:vddh#branch xl6:vmid#branch xl6:vddh#branch xl7:vmid#branch xl7:vddh#branch
 .save xhigh2:vmid#branch xhigh2:vddh#branch xhigh2:gp#branch
 .save xhigh3:vmid#branch xhigh3:vddh#branch xhigh3:gp#branch
 .save xhigh4:vmid#branch xhigh4:vddh#branch xhigh4:gp#branch
@@ -288,11 +181,11 @@ let p_high_owner_vmid = 0*v(vmid)
 let p_high_owner_vddh = 0*v(vmid)
 let p_high_other_vmid = 0*v(vmid)
 let p_high_other_vddh = 0*v(vmid)
-let p_clamp_vmid = v(vmid)*(xcl0:vmid#branch + xcl1:vmid#branch)
-let p_clamp_vddh = v(vddh)*(xcl0:vddh#branch + xcl1:vddh#branch)
+let p_clamp_vmid = v(vmid)*(xc0:vmid#branch + xc1:vmid#branch)
+let p_clamp_vddh = v(vddh)*(xc0:vddh#branch + xc1:vddh#branch)
 foreach k 2 3 4 5 6 7
-  let p_clamp_vmid = p_clamp_vmid + v(vmid)*xcd{$k}:vmid#branch
-  let p_clamp_vddh = p_clamp_vddh + v(vddh)*xcd{$k}:vddh#branch
+  let p_clamp_vmid = p_clamp_vmid + v(vmid)*xl{$k}:vmid#branch
+  let p_clamp_vddh = p_clamp_vddh + v(vddh)*xl{$k}:vddh#branch
 end
 foreach k 0 1 2 3 4 5 6 7
   let p_shifters_vmid = p_shifters_vmid + v(vmid)*xshift{$k}:vmid#branch
@@ -346,8 +239,8 @@ end
 let out_gn = 0*v(vmid)
 let out_sp = 0*v(vmid)
 let out_gp = 0*v(vmid)
-let out_cx = -(xcl0:cx#branch + xcl1:cx#branch)
-let out_cy = -(xcl0:cy#branch + xcl1:cy#branch)
+let out_cx = -(xc0:cx#branch + xc1:cx#branch)
+let out_cy = -(xc0:cy#branch + xc1:cy#branch)
 foreach k 0 1 2 3 4 5 6 7
   let out_gn = out_gn - xlow{$k}:gn#branch
   let out_sp = out_sp - xlow{$k}:sp#branch

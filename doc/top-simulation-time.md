@@ -39,3 +39,46 @@ enable was halved since), so they show the size of the change, not a controlled 
 The 50 mismatch samples of tran_fast remain the largest item, at about 150 CPU-minutes, and keep the
 whole run above the 30 minutes that the plan aims at. Each sample must pass the supply ramp and the
 driver's start-up before its window, and every one of the eight slices is simulated.
+
+## Run time of the clean-clone run of 3d7e8ba (CI-6)
+
+Each run's time from its deck's start to its log's end, with eight runs sharing the eight cores,
+summed by bench (models configuration, 22 440 s in all, 2 838 s of wall time):
+
+| Bench | Runs | CPU s | Longest run (s) |
+|---|---|---|---|
+| tran_fast | 55 | 9 876 | 219 |
+| hold | 10 | 2 902 | 311 |
+| stress | 10 | 1 953 | 201 |
+| stress_mc | 12 | 1 746 | 150 |
+| func | 5 | 1 719 | 407 |
+| slice | 35 | 1 194 | 42 |
+| tran_750 | 5 | 917 | 217 |
+| tran_econ | 5 | 808 | 189 |
+| powerup | 10 | 539 | 61 |
+| the other nine | 115 | 766 | 36 |
+
+make test took 3 103 s. To reach 30 minutes the models configuration would have to fall to
+about 11 000 CPU seconds, half of what it takes, with every locked row and its corners kept.
+
+Tried on tran_fast without a change to the product (block schematics and the drawn blocks'
+extractions of 3d7e8ba, `signoff sim signoff/ocostack.toml tran_fast --samples 0` on scratch
+copies whose configuration differs in its options alone). The first two rows ran side by side at
+typical; the trtol and abstol rows ran at typical and slow_cold with KLU, eight runs sharing the
+eight cores, and their CPU is against the KLU row of that batch:
+
+| Change | Time points at typical | CPU | Figures at typical |
+|---|---|---|---|
+| none (Sparse 1.3, trtol 7) | 1908 | 162 s | rise 329.68 ps, fall 296.07 ps, swing 98.957 % |
+| KLU solver | 1908 | 133 s | the same to every printed digit |
+| KLU, trtol 10 | 1643 | 0.88 of KLU's | rise 330.90 ps, fall 297.11 ps, swing 98.794 % |
+| KLU, trtol 14 and chgtol 1e-13 | 975 | 0.52 of KLU's | rise 340.97 ps, fall 300.88 ps, swing 97.618 % |
+| KLU, abstol 1e-10 | 1912 | 1.00 of KLU's | rise 329.78 ps, fall 296.11 ps |
+
+KLU does not help everywhere: the hs bench on the joined extraction of the high-side shifter took
+277 s at typical with KLU, in a whole configuration run sharing the cores, against 43 s without
+it alone, and its ten runs went from 39 s of wall time to over five minutes. So KLU is set in
+the decks where it was measured to help, not for the configuration.
+trtol trades accuracy for time and is not taken. A shorter window would be the largest cut (the
+driver switches from 10.5 ns to the end of the deck, about 95 time points a nanosecond), but the
+edges are still settling when the window starts (high-side settling note), so the decks keep it.
