@@ -1,4 +1,6 @@
 Ocostack economy range, 250 MHz into 1 pF
 .param vmid_pct=0 vdd_delay=0 ramp=10n run=1 run_at=1 fast_at=1 fast=0 freq=250e6 cload=1p settle=26.5n
 .include $ROOT/benches/include/periodic.inc
+* KLU gives the same figures in 18 % less time here (note "Top-level decks: simulation time")
+.option klu
 .end

@@ -77,8 +77,10 @@ eight cores, and their CPU is against the KLU row of that batch:
 
 KLU does not help everywhere: the hs bench on the joined extraction of the high-side shifter took
 277 s at typical with KLU, in a whole configuration run sharing the cores, against 43 s without
-it alone, and its ten runs went from 39 s of wall time to over five minutes. So KLU is set in
-the decks where it was measured to help, not for the configuration.
+it alone, and its ten runs went from 39 s of wall time to over five minutes. At typical, side by
+side with a whole configuration run, tran_econ took 175 s with KLU against 214 s (1891 time points
+and the same figures either way) and tran_750 215 s against 209 s. So KLU is set in the two decks
+where it was measured to help, tran_fast and tran_econ, and not for the configuration.
 trtol trades accuracy for time and is not taken. A shorter window would be the largest cut (the
 driver switches from 10.5 ns to the end of the deck, about 95 time points a nanosecond), but the
 edges are still settling when the window starts (high-side settling note), so the decks keep it.
