@@ -32,9 +32,11 @@ xcsa sa vmid cap_cmim w=6u l=6u                          ; 54 fF, sa powers up a
 xcsd vddh sd cap_cmim w=6u l=6u                          ; 54 fF, sd powers up at VDDH
 
 * START-UP PULL-UPS
-* st follows sa with a time constant of about 5 ns, so xsup keeps pulling x up to the end of a
-* fast ramp even when the latch released halfway through it, and lets go soon after a late release.
-xrst sa st vss rhigh w=0.5u l=1.85u                      ; 5 kohm
+* st follows sa through the shortest rhigh, so xsup lets go as soon as sa has risen. Through
+* 5 kohm st stayed up to 1 V under VDDH for some 20 ns after release, xsup held x's low level up
+* and the edges were still settling in the measured window (note "High-side shifter: edges
+* still settling in the measured window").
+xrst sa st vss rhigh w=0.5u l=0.5u                       ; 1.4 kohm, the shortest rhigh
 xcst st vmid cap_cmim w=20u l=20u                        ; 0.6 pF, about 1 pF with the gate of xsup
 xsup x st vddh vddh sg13_hv_pmos w=200u l=0.4u ng=40     ; carries the coupling current of a 10 ns ramp, about 2 mA
 xgps gp st vddh vddh sg13_hv_pmos w=20u l=0.4u ng=4      ; keeps mp1 off while the domain is under 1 V

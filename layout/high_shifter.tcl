@@ -30,7 +30,7 @@ set size(xp5)  {w 40   l 0.40 fingers 8}
 set size(xn4)  {w 300  l 0.45 fingers 60 rows 2}
 set size(xrtop) {w 0.5 l 185 bars 10}
 set size(xrbot) {w 0.5 l 185 bars 10}
-set size(xrst) {w 0.5  l 1.85}
+set size(xrst) {w 0.5  l 0.5}
 set size(xrn)  {w 10   l 9}
 set size(xrc)  {w 10   l 6}
 set size(xrg)  {w 10   l 3.5}

@@ -64,7 +64,9 @@ their drains.
   to VDDH, xgps and xcys keep gp and cy high, and se cuts pg's pull-up (xpge) and holds pg, ng and
   cn low. The stack xsrn/xsro pulls sd down once x is high and the domain has passed about
   1 V (0.97 V at typical in a 1 us ramp), sa rises and the latch holds. st follows sa through
-  xrst and xcst (about 5 ns), so xsup keeps pulling x up to the end of a 10 ns ramp.
+  xrst (the shortest rhigh, 1.4 kohm) and xcst, so xsup pulls x up until sa has risen. Through
+  the 5 kohm of the first drawing st lagged sa by some 20 ns and held x's levels off their
+  settled values in the measured window (high-side settling note).
   Below about 1.7 V of VDDH xgps does not conduct yet, and gp sits on the capacitance around
   it. xcgd (24 fF from gd to VDDH) lifts gd and gp with VDDH there, so that mp1's source-gate
   voltage stays under 0.55 V in a 10 ns ramp on the drawn block (see the layout note on
@@ -191,6 +193,9 @@ eight periods (566 ps settled) and the turn-off delay rises from 246 ps to 344 p
 settled). Both errors lengthen the dead time and shorten the output pulse, so the halves never
 overlap, but a start-up time counted to settled delays would be over 16 ns at slow. At the other
 corners and with the 1 us ramp the delays are settled from the first edge.
+That paragraph describes the first drawing, with xrst at 5 kohm. With 1.4 kohm st no longer holds
+xsup on for long after release; the whole driver's edges and their settling are in the high-side
+settling note.
 
 ## What the rows hold
 

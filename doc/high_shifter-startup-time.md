@@ -34,3 +34,6 @@
   2.17 ns and the edges 314 / 299 ps against 319 / 305 ps. hs_startup at every corner gives
   1.36 to 2.21 ns, 1.38 to 3.73 ns over its mismatch samples, and x at the first edge 93 % or more
   of the domain. hs_powerup stays at 0.564 V at slow_cold, as before.
+- **Later:** xrst went on to 1.4 kohm, the shortest rhigh, because st still held xsup partly on
+  for some 20 ns after release and the edges were still settling in the measured window
+  (high-side settling note). Start-up at slow is now 4.9 ns and hs_startup 3.7 ns at most.

@@ -1,0 +1,63 @@
+# High-side shifter: edges still settling in the measured window
+
+- **Seen:** the fast-range edges of the whole driver kept shortening through the measured window.
+  Measured from the same tran_fast runs (clean-clone run CI-6 of 3d7e8ba) with the window moved
+  and nothing else changed:
+
+  | Window from (ns) | slow_cold rise / fall (ps) | typical rise / fall (ps) | fast rise / fall (ps) |
+  |---|---|---|---|
+  | 12.5 | 520 / 417 | 353 / 335 | 250 / 239 |
+  | 16.5 | 493 / 388 | 341 / 309 | 246 / 222 |
+  | 20.5 | 442 / 361 | 334 / 300 | 240 / 217 |
+  | 24.5 (the deck's) | 430 / 356 | 330 / 296 | 236 / 212 |
+
+  The supplies settle at 10 ns and the first correct output edge comes 2.2 to 3.0 ns later, so
+  startup_time is met, but the edges take more than 15 ns more to settle. A probe run of the same
+  deck to 40.5 ns (all nodes saved, typical and slow_cold) showed the typical rise at 326 ps at
+  28.5 ns and 322 ps at 32.5 ns, still shortening by about 1 ps a nanosecond. The duty error moved
+  from -7.4 % to -1.4 % at slow_cold over the same windows. The 50 mismatch samples at slow_cold
+  moved alike (rise 486 to 509 ps from 16.5 ns against 426 to 434 ps from 24.5 ns).
+- **Cause:** st, the gate of the 200 um start-up pull-up xsup, is still 0.3 to 1.2 V below VDDH
+  for some 20 ns after the latch releases. It follows sa through xrst (5 kohm) into about 1.5 pF
+  (xcst and xsup's gate), and sa itself rises slowly, since the 4 um xsap that lifts it must
+  charge st through xrst. At typical st was at 4.22 V at 15 ns, 4.70 V at 24 ns and 4.92 V at
+  40 ns (VDDH 5 V). While xsup conducts it pushes x up, so x's low level stays high (3.12 V at
+  16 ns, 2.90 V at 40 ns, VMID 2.44 V), xpgp has less overdrive, pg rises later and gp turns mp1
+  on later. The design note's start-up section had seen the same at slow (delays settling over
+  about 20 ns after a 10 ns ramp).
+- **Fix:** xrst is the shortest rhigh (0.5 um, about 1.4 kohm) in place of 5 kohm, so st follows
+  sa about four times sooner. A probe with 1 kohm (extracted netlist edited in a scratch copy,
+  the same deck to 40.5 ns) gave (rise / fall, ps):
+
+  | Window from (ns) | slow_cold, 5 kohm | slow_cold, 1 kohm | typical, 5 kohm | typical, 1 kohm |
+  |---|---|---|---|---|
+  | 14.5 | 520 / 412 | 397 / 340 | 347 / 323 | 314 / 283 |
+  | 24.5 | 430 / 356 | 387 / 334 | 330 / 296 | 307 / 278 |
+  | 32.5 | 420 / 351 | 379 / 328 | 322 / 291 | 304 / 273 |
+
+  With 1.4 kohm drawn (make layout extract, then make signoff, on a scratch clone of b162c76
+  with the change; high_shifter signed off, ocostack open on the same 29 items as before), the
+  tran_fast rows at the deck's window, against CI-6:
+
+  | Corner | rise (ps) | fall (ps) | duty error (%) |
+  |---|---|---|---|
+  | fast | 236 to 223 | 212 to 196 | -1.7 to -1.1 |
+  | fast_hot | 273 to 257 | 255 to 239 | -2.8 to -2.0 |
+  | typical | 330 to 310 | 296 to 281 | -2.0 to -0.9 |
+  | slow | 510 to 475 | 441 to 424 | -3.3 to -1.5 |
+  | slow_cold | 430 to 394 | 356 to 338 | -1.4 to +0.5 |
+
+  The economy edges at slow went from 995 / 808 ps to 978 / 796 ps, mc_duty from -2.0 to -0.5 %
+  to -0.4 to +1.1 %, mc_swing from 98.6 % to 98.8 % at least, and power at typical from 365.7 to
+  367.5 mW. Stress stays at 3.28 V. The cost is at start-up after a late release: xsup now lets
+  go sooner, so x needs more edges to come up. startup_time at slow went from 3.0 to 4.9 ns
+  (limit 10 ns), hs_startup's longest from 1.8 to 3.7 ns (slow, 10 ns ramp, limit 10 ns), and x
+  at the first edge from 92.9 % to 91.8 % of the domain at least (limit 80 %).
+- **Still open:** the edges still shorten by 0.6 to 1 ps a nanosecond through the window (394 ps
+  at 24.5 ns against 404 ps at 14.5 ns at slow_cold, 310 against 318 ps at typical). Two slow
+  parts remain. sa is lifted by xsap alone, and at slow_cold in the 1 kohm probe it is at 4.0 V
+  4 ns after the supplies settle and 4.39 V after 10 ns (VDDH 4.5 V), so st and xsup follow it.
+  And x is coupled: xcb moves x by 86 % of sp's swing, about 2.1 V of the 2.5 V domain, and the
+  keeper (about 0.1 mA) restores the rest over tens of ns, so x's levels relax towards the
+  keeper's balance over many periods after any change of the data's pattern. The decks keep
+  their windows, so every figure is taken 14 ns after the supplies settle, as before.
