@@ -34,8 +34,8 @@ and the output stack and the high-side shifter are drawn in Magic.
 
 ## Results
 
-Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit 88348af on 2026-12-21
-(run CI-5), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
+Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit d332921 on 2026-12-21
+(run CI-7), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
 and `SIGNOFF PASS output_stack`. The output stack and the high-side shifter are simulated from
 their extracted layouts (Magic's extraction with the fingers joined again, see the note on
 extracted fingers), and every other block from its schematic with junction areas and estimated
@@ -44,28 +44,28 @@ Rows shown as open are on signoff/pending with their reasons.
 
 | Row | Limit | Typical | Worst corner | State |
 |---|---|---|---|---|
-| fast_rise | <= 300 ps | 330 ps | 510 ps at slow | open |
-| fast_fall | <= 300 ps | 296 ps | 441 ps at slow | open |
-| fast_swing | >= 95 % | 99.0 % | 98.2 % at slow | met |
-| econ_rise | <= 450 ps | 663 ps | 995 ps at slow | open |
-| econ_fall | <= 450 ps | 526 ps | 808 ps at slow | open |
+| fast_rise | <= 300 ps | 310 ps | 475 ps at slow | open |
+| fast_fall | <= 300 ps | 281 ps | 424 ps at slow | open |
+| fast_swing | >= 95 % | 99.2 % | 98.4 % at slow | met |
+| econ_rise | <= 450 ps | 653 ps | 978 ps at slow | open |
+| econ_fall | <= 450 ps | 514 ps | 796 ps at slow | open |
 | stress | <= 3.3 V | 3.24 V | 3.28 V at fast, VMID +3 %, on a parked segment's mn1 | met |
-| stress_mismatch (project) | <= 3.3 V | | 3.27 V over 12 samples at slow_cold | met |
-| mc_swing | >= 95 % | | 98.6 % least over 50 samples at slow_cold | met |
-| mc_duty | +-8 % | | -2.0 % to -0.5 % over 50 samples at slow_cold | met |
-| power | <= 200 mW | 366 mW | typical only | open |
+| stress_mismatch (project) | <= 3.3 V | | 3.28 V over 12 samples at slow_cold | met |
+| mc_swing | >= 95 % | | 98.8 % least over 50 samples at slow_cold | met |
+| mc_duty | +-8 % | | -0.4 % to +1.1 % over 50 samples at slow_cold | met |
+| power | <= 200 mW | 368 mW | typical only | open |
 | function_typical | 0 errors | 0 of 11 pulses | typical only | met |
 | function | 0 errors | 0 | at slow a 700 ps low pulse comes out as a runt | open |
-| startup_time (project) | <= 10 ns | 2.2 ns | 3.0 ns at slow | met |
+| startup_time (project) | <= 10 ns | 2.1 ns | 4.9 ns at slow | met |
 | startup, hold, no_overlap | <= 5 %, 5 %, 0.3 V | 0.004 %, 0.0002 %, 30 uV | 0.006 %, 0.52 %, 40 uV at slow | met |
 | powerup_stress (project) | <= 3.3 V | 2.85 V | 2.85 V at fast | met |
 | iq_vddh (stretch) | <= 150 uA | 118 uA | 156 uA at fast_hot | printed only |
-| fast750_rise, fast750_fall (stretch) | <= 250 ps | 353 / 318 ps | no figure at slow and slow_cold, where pulses are lost | printed only |
+| fast750_rise, fast750_fall (stretch) | <= 250 ps | 320 / 294 ps | 435 / 372 ps at slow_cold, no figure at slow, where the last pulse is lost | printed only |
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 
-At fast the swing reads 100.04 %. The load still rings at about 2.5 GHz (bond wire and load) at
-the end of each half period, 20 to 35 mV above VDDH and below 0 V, and the figure takes the lowest
-high and highest low there (tran_fast at fast in the same run).
+The fast-range edges still shorten by under 1 ps a nanosecond when their window starts, 14 ns
+after the supplies settle, because the high-side shifter's coupled node relaxes over many periods
+(note on high-side settling).
 
 The drawn blocks have their own configurations. signoff/output_stack.toml (DRC, LVS, extraction
 and the one-segment bench on Magic's netlist) and signoff/high_shifter.toml (the same, with the
@@ -80,6 +80,7 @@ make tran RANGE=fast CORNER=slow VDDH=4.5 TEMP=-40    # one top-level transient,
 make tran RANGE=econ NETLIST=pex                      # the same on the extracted stack
 make mc RANGE=fast VDD=1.08                           # 50 fixed-seed mismatch samples at slow_cold
 make block BENCH=slice CORNER=fast                    # one block bench
+make power CORNER=typical                             # power by block and item at the tran_fast stimulus
 make crossings                                        # block benches at the crossings, outside CI
 make layout drc lvs pex                               # draw, check and extract the output stack and the high-side shifter
 make test                                             # the project's tests, then signoff on every configuration
@@ -98,29 +99,30 @@ and `make datasheet` stop with an error, because those parts are not built yet.
 | Magic | draws the output stack and the high-side shifter from the kit's generators |
 | KLayout's Python module ($PYTHON_EXE) | adds the resistor layers that Magic leaves out, and draws the layout pictures |
 | signoff | the project's sign-off: runs the benches at every corner, checks the drawn blocks (DRC, LVS with Magic and Netgen, extraction) and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending |
-| Python 3 with NumPy, pytest | the measurement script (scripts/measure.py), the finger merge (scripts/merge_fingers.py) and their tests |
+| Python 3 with NumPy, pytest | the measurement script (scripts/measure.py), the finger merge (scripts/merge_fingers.py), the power deck's opened top level (scripts/flatten_top.py) and their tests |
 | GNU make | drives everything |
 
 ## CI time
 
-From run CI-5 (clean clone of 88348af, 8 cores). `make test` took 52 minutes (3140 s), of which
-the sign-off of ocostack took 48 minutes. The per-bench times are the sum of each run's wall time
+From run CI-7 (clean clone of d332921, 8 cores). `make test` took 42 minutes (2505 s), of which
+the sign-off of ocostack took 38 minutes. The per-bench times are the sum of each run's wall time
 while eight shared the machine, so they are close to CPU time.
 
 | Part | Runs | Minutes |
 |---|---|---|
-| tran_fast (5 corners and 50 mismatch samples) | 55 | 157 |
-| hold | 10 | 51 |
-| stress | 10 | 42 |
-| stress_mc | 12 | 30 |
-| func | 5 | 27 |
-| slice | 35 | 20 |
-| tran_econ, tran_750 | 10 | 31 |
-| every other ocostack bench | 110 | 22 |
-| signoff/output_stack.toml, its bench | 20 | 16 |
+| tran_fast (5 corners and 50 mismatch samples) | 55 | 122 |
+| hold | 10 | 37 |
+| stress | 10 | 37 |
+| stress_mc | 12 | 24 |
+| func | 5 | 24 |
+| slice | 35 | 15 |
+| tran_econ, tran_750 | 10 | 25 |
+| every other ocostack bench | 110 | 18 |
+| signoff/output_stack.toml, its bench | 20 | 13 |
 | signoff/high_shifter.toml, its bench | 10 | 4 |
 
 The whole run is over the 30 minutes that the plan aims at. The 50 mismatch samples of tran_fast
-take about 40 % of it, since each one passes the supply ramp and the driver's start-up with all
-eight slices in the netlist. The slice and hold decks and the periodic decks were shortened in
-this issue (see the note on simulation time).
+take about a third of it, since each one passes the supply ramp and the driver's start-up with all
+eight slices in the netlist, and its window cannot move earlier while the edges are still
+settling. The decks' steps and tolerances, and the solver of the periodic decks, were chosen for
+time (see the note on simulation time).
