@@ -63,9 +63,11 @@ Rows shown as open are on signoff/pending with their reasons.
 | fast750_rise, fast750_fall (stretch) | <= 250 ps | 320 / 294 ps | 435 / 372 ps at slow_cold, no figure at slow, where the last pulse is lost | printed only |
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 
-The fast-range edges still shorten by under 1 ps a nanosecond when their window starts, 14 ns
-after the supplies settle, because the high-side shifter's coupled node relaxes over many periods
-(note on high-side settling).
+The fast-range figures are taken 14 ns after the supplies settle, as the decks measure them. The
+edges are still shortening then, because the high-side shifter's coupled node relaxes to its
+level over many periods. In probe runs to 200 ns (scratch copies of the deck, not CI) the rise and
+fall at typical settle at 284 and 246 ps, and the rise at slow_cold near 320 ps, with a duty error
+of about +5 % there (note on high-side settling).
 
 The drawn blocks have their own configurations. signoff/output_stack.toml (DRC, LVS, extraction
 and the one-segment bench on Magic's netlist) and signoff/high_shifter.toml (the same, with the

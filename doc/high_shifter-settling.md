@@ -61,3 +61,53 @@
   keeper (about 0.1 mA) restores the rest over tens of ns, so x's levels relax towards the
   keeper's balance over many periods after any change of the data's pattern. The decks keep
   their windows, so every figure is taken 14 ns after the supplies settle, as before.
+
+## Trial: a faster latch pull-up
+
+xsap lifts sa after release, and st follows sa, so a wider xsap lets xsup go sooner. With xsap at
+12 um instead of 4 um (xrst at 1.4 kohm, extracted netlist and schematic edited alike in a scratch
+copy of 10f39ea; probe deck to 40.5 ns and the hs_startup bench):
+
+| Window from (ns) | slow_cold, 4 um | slow_cold, 12 um | typical, 4 um | typical, 12 um |
+|---|---|---|---|---|
+| 14.5 | 404 / 346 | 341 / 278 | 318 / 286 | 266 / 194 |
+| 24.5 | 394 / 338 | 337 / 274 | 310 / 281 | 269 / 205 |
+| 32.5 | 386 / 333 | 335 / 270 | 306 / 276 | 271 / 212 |
+
+The edges move by 40 to 75 ps, far more than st alone explains, since st is within 0.1 V of the
+4 um run's from 24 ns on. What differs is x's DC level: at slow_cold x swings 2.29 to 4.21 V with
+12 um and 2.66 to 4.57 V with 4 um at 30 ns (VMID 2.14 V, VDDH 4.5 V). xsup pushes x up for as long
+as it conducts after the data has started, and the keeper takes x's level back down over many
+periods. With 12 um the fall at typical now lengthens with time (194 to 212 ps), so neither run
+shows the settled edges yet.
+
+The trial breaks the power-up hold: x reaches only 61 % of the domain at the first edge at fast_hot
+with a 10 ns ramp (hs_powerup_x, limit 80 %), because the latch releases halfway through a fast
+ramp and xsup then lets go before the ramp ends. hs_startup fell to 1.6 ns at most. It is not
+applied. What it shows is that the driver's fast-range edges depend on x's DC level by tens of
+picoseconds, and that level is set by xsup's last nanoseconds and restored only by the keeper.
+
+## Long runs
+
+The same probe deck run to 200.5 ns, with xsap at 4 um (the drawn block) and at 12 um (the trial),
+gives the rise / fall (ps) and duty error (%) of two periods from each time:
+
+| From (ns) | typical, 4 um | typical, 12 um | slow_cold, 4 um | slow_cold, 12 um |
+|---|---|---|---|---|
+| 24.5 | 310 / 281, -0.9 | 269 / 205, 2.2 | 394 / 338, 0.5 | 337 / 274, 4.1 |
+| 60.5 | 295 / 264, 0.1 | 276 / 229, 1.4 | 363 / 315, 2.2 | 329 / 261, 4.7 |
+| 100.5 | 289 / 254, 0.6 | 282 / 239, 1.1 | 343 / 289, 3.6 | 325 / 252, 5.0 |
+| 190.5 | 284 / 246, 0.8 | 283 / 244, 0.9 | 325 / 254, 5.0 | 321 / 243, 5.3 |
+
+Both runs end at the same edges, so that is the periodic steady state, and x's levels end alike
+(2.55 and 4.80 V at typical with 4 um, 2.54 and 4.78 V with 12 um). The drawn block gets there with
+a time constant of some 50 ns at typical and more at slow_cold. Power over the same windows moves
+by under 5 mW. In the steady state the fast-range rise and fall at typical are 284 and 246 ps,
+inside the 300 ps limit, while the decks' window, 14 ns after the supplies settle, gives 310 and
+281 ps. At slow_cold the rise settles near 320 ps and the duty error grows to about +5 %.
+
+The rows keep their decks' windows, since a deck of 200 ns would take seven times as long. Their
+figures are the driver's edges 14 ns after the supplies settle, and start-up is counted to the
+first correct output edge, as the rows define it. The steady state is reached only through x's
+keeper, so a design that put x at its settled level when the data starts, or restored it within
+a few periods, would make the decks' figures the settled ones.
