@@ -111,3 +111,65 @@ figures are the driver's edges 14 ns after the supplies settle, and start-up is 
 first correct output edge, as the rows define it. The steady state is reached only through x's
 keeper, so a design that put x at its settled level when the data starts, or restored it within
 a few periods, would make the decks' figures the settled ones.
+
+## Trial: a keeper four times as strong
+
+The mean level of x relaxes through the keeper's conductance alone: x carries about 9.4 pF (xcb
+and its own load), and xkfn and xkfp in triode give some 0.2 mS, so the time constant is near
+50 ns, as the long runs show. Four times the keeper (xkfn 6 um, xkfp 12 um, and the keeper
+inverter xkin 4 um, xkip 8 um so that xk still follows x) should bring it near 12 ns. Probe runs
+of tran_fast to 61.3 ns on a scratch copy of 89785fe, the extracted netlist and the schematic
+edited alike, gave (rise / fall in ps, power in mW over the same two periods):
+
+| From (ns) | typical, keeper as drawn | typical, twice | typical, four times | slow_cold, as drawn | slow_cold, four times |
+|---|---|---|---|---|---|
+| 14.5 | 318 / 286, 367.7 | 317 / 284, 369.4 | 314 / 273, 371.4 | 404 / 346 | 400 / 330 |
+| 20.5 | 313 / 282, 367.0 | 310 / 277, 369.1 | 300 / 257, 373.3 | 399 / 341 | 371 / 306 |
+| 24.5 | 310 / 281, 367.0 | 306 / 272, 369.6 | 295 / 249, 374.6 | 394 / 338 | 357 / 292 |
+| 40.5 | 302 / 272, 368.0 | 295 / 259, 371.4 | 287 / 235, 376.9 | 379 / 328 | 333 / 252 |
+| 52.5 | 298 / 267, 368.6 | 290 / 251, 372.2 | 286 / 233, 377.3 | 369 / 320 | 327 / 239 |
+
+With four times the keeper the typical edges are within 10 ps of their settled values by the
+decks' window, and the slow_cold ones within about 30 ps. The duty error at slow_cold grows with
+the settling, as in the long runs: +2.5 % at 24.5 ns and +4.6 % at 52.5 ns, against +0.5 % and
++1.9 % with the keeper as drawn. The cost is the keeper's share of xcb's loss on every edge,
+7.6 mW more at typical at the window (eight slices), as the keeper speed note estimated.
+
+The keeper's inner node xk is kicked further outside the domain by the wider devices' overlap
+capacitance. In the high_shifter bench at VDDH 5.5 V it goes 0.13 V above VDDH and 0.12 V below
+VMID at fast_hot (0.09 and 0.08 V before), and x itself 0.10 V above VDDH and 0.06 V below VMID
+at slow_cold. The drawn block with the new keeper (layout script sizes changed, nothing else)
+passes its configuration: DRC, LVS, extraction and hs, with hs_stress at most 3.15 V
+(slow_cold, VDDH 5.5 V), on a scratch clone outside /work, so the lock was not compared there.
+
+The trial was committed on a branch (keeper4, e208cd3, schematic and layout script) and run in a
+clean-clone `.ci/run` of that branch (run CI-9, 2026-12-21; closing lines `SIGNOFF PASS
+high_shifter`, `SIGNOFF OPEN ocostack` with 44 of 73 items, `SIGNOFF PASS output_stack`; `make
+test took 1712 s`). Against CI-7 (the keeper as drawn):
+
+| Row | CI-7 | CI-9, four times the keeper |
+|---|---|---|
+| fast_rise | 310 ps typical, 475 slow, 394 slow_cold | 295 ps typical, 458 slow, 360 slow_cold |
+| fast_fall | 281 ps typical, 424 slow, 338 slow_cold | 249 ps typical, 392 slow, 294 slow_cold |
+| econ_rise, econ_fall at slow | 978 / 796 ps | 939 / 736 ps |
+| power at typical | 367.5 mW | 375.0 mW |
+| mc_duty | -0.4 to +1.1 % | +1.4 to +3.0 % |
+| stress, stress_mismatch | 3.28 V, 3.28 V | 3.28 V, 3.26 V |
+| hs_no_overlap (limit at least 90 %) | 93.6 % typical, 9.6 % slow, 59 % slow_cold (hs bench alone on a scratch copy of 89785fe, the same circuit) | 62.5 % typical, 0.7 % slow, 2.1 % slow_cold |
+| hs_gp_rise at slow | 160 ps | 170 ps |
+
+The same 29 items stayed open, and hs_no_overlap, open before at slow and slow_cold, now fails at
+typical too. The hs bench at typical (waveforms of sp, x, xk, pg, ng and gp around the 200 ps
+pulse at 1242.4 ns, keeper as drawn against four times with an inverter of four times as well)
+shows why: with the stronger keeper x rests at 2.54 V before the pulse instead of 2.65 V (VMID
+2.50 V), so the coupled pulse takes it only to 4.40 V instead of 4.58 V, pg falls to 2.94 V
+instead of 2.75 V, and gp peaks at 4.67 V instead of 5.00 V. The keeper as drawn leaves x's
+resting level some 0.1 V into the domain, and a short pulse gains that margin; a keeper that
+restores x fully removes it. Wider keeper inverters (8 and 16 um, or 4 and 8 um with half-size
+MOS capacitors) left hs_no_overlap at 69 to 70 % at typical, so the fight while xk turns is not
+the cause.
+
+The trial is not applied: it would trade the overlap row, which guards the stack against both
+halves conducting on a short pulse, for 15 ps of rise at typical, while fast_rise stays open at
+slow. A larger share of sp's swing on x (more xcb against x's own load) would raise x's short-pulse
+peak and its settled levels together, and is the change to study next.
