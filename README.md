@@ -34,8 +34,8 @@ and the output stack and the high-side shifter are drawn in Magic.
 
 ## Results
 
-Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit d332921 on 2026-12-21
-(run CI-7), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
+Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit c9bc301 on 2026-12-21
+(run CI-10), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
 and `SIGNOFF PASS output_stack`. The output stack and the high-side shifter are simulated from
 their extracted layouts (Magic's extraction with the fingers joined again, see the note on
 extracted fingers), and every other block from its schematic with junction areas and estimated
@@ -106,25 +106,29 @@ and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## CI time
 
-From run CI-7 (clean clone of d332921, 8 cores). `make test` took 42 minutes (2505 s), of which
-the sign-off of ocostack took 38 minutes. The per-bench times are the sum of each run's wall time
-while eight shared the machine, so they are close to CPU time.
+From run CI-10 (clean clone of c9bc301, 8 cores). `make test` took 38.5 minutes (2310 s), of
+which the sign-off of ocostack took 35 minutes. The per-bench times are the sum of each run's wall
+time while eight shared the machine, so they are close to CPU time.
 
 | Part | Runs | Minutes |
 |---|---|---|
-| tran_fast (5 corners and 50 mismatch samples) | 55 | 122 |
-| hold | 10 | 37 |
-| stress | 10 | 37 |
-| stress_mc | 12 | 24 |
-| func | 5 | 24 |
-| slice | 35 | 15 |
-| tran_econ, tran_750 | 10 | 25 |
-| every other ocostack bench | 110 | 18 |
+| tran_fast (5 corners and 50 mismatch samples) | 55 | 100 |
+| hold | 10 | 38 |
+| stress | 10 | 31 |
+| stress_mc | 12 | 27 |
+| func | 5 | 23 |
+| slice | 35 | 21 |
+| tran_econ, tran_750 | 10 | 20 |
+| every other ocostack bench | 110 | 21 |
 | signoff/output_stack.toml, its bench | 20 | 13 |
-| signoff/high_shifter.toml, its bench | 10 | 4 |
+| signoff/high_shifter.toml, its bench | 10 | 3 |
 
-The whole run is over the 30 minutes that the plan aims at. The 50 mismatch samples of tran_fast
-take about a third of it, since each one passes the supply ramp and the driver's start-up with all
-eight slices in the netlist, and its window cannot move earlier while the edges are still
-settling. The decks' steps and tolerances, and the solver of the periodic decks, were chosen for
-time (see the note on simulation time).
+The whole run is over the 30 minutes that the plan aims at. The same tests with a trial keeper in
+the high-side shifter (run CI-9, note on high-side settling) took 28.5 minutes just before it.
+The benches that hold no high-side shifter (the level shifter's, the input buffer's and the output
+stack's) took 1.4 to 2 times as long in CI-10 as in CI-9, so the machine's speed, not the trial,
+made most of that difference. The 50 mismatch samples of tran_fast take about a third of the
+total, since each one passes the supply ramp and the driver's start-up with all eight slices in
+the netlist, and its window cannot move earlier while the edges are still settling. The decks'
+steps and tolerances, and the solver of the periodic decks, were chosen for time (see the note on
+simulation time).
