@@ -26,4 +26,6 @@ set num_threads=1
 run
 write tran.raw
 .endc
+* KLU gives the same figures in 17 % less time here (note "Top-level decks: simulation time")
+.option klu
 .end

@@ -36,4 +36,7 @@ option reltol=1e-3
 resume
 write tran.raw
 .endc
+* KLU gives the same figures to four digits in 12 % less time here
+* (note "Top-level decks: simulation time")
+.option klu
 .end

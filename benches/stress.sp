@@ -28,4 +28,6 @@ listing e > listing.txt
 run
 write tran.raw
 .endc
+* KLU gives the same figures in 13 % less time here (note "Top-level decks: simulation time")
+.option klu
 .end

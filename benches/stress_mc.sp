@@ -21,4 +21,6 @@ listing e > listing.txt
 run
 write tran.raw
 .endc
+* KLU gives the same figures in 8 % less time here (note "Top-level decks: simulation time")
+.option klu
 .end

@@ -84,3 +84,21 @@ where it was measured to help, tran_fast and tran_econ, and not for the configur
 trtol trades accuracy for time and is not taken. A shorter window would be the largest cut (the
 driver switches from 10.5 ns to the end of the deck, about 95 time points a nanosecond), but the
 edges are still settling when the window starts (high-side settling note), so the decks keep it.
+
+## KLU in the other whole-driver decks
+
+The four other decks with the whole driver were run at slow_cold with and without `.option klu`
+on two scratch clones of 788274c side by side (`signoff sim signoff/ocostack.toml BENCH --corner
+slow_cold --samples 0`, four benches to a clone, eight runs sharing the eight cores; wall time of
+each bench's command):
+
+| Bench | Runs | Sparse 1.3 | KLU | Figures |
+|---|---|---|---|---|
+| func | 1 | 281 s | 235 s | the same |
+| hold | 2 | 418 s | 367 s | startup, no_overlap the same; hold 0.00182134 against 0.00182128 %, iq_vddh 91.1558 against 91.1556 uA |
+| stress | 2 | 380 s | 330 s | the same (3.2091 and 3.2481 V, peak at 42.817 ns) |
+| stress_mc | 1 | 128 s | 117 s | the same |
+
+The four decks now set KLU too. Over a clean-clone run's counts of these benches (CI-10: 10 hold,
+10 stress, 12 stress_mc and 5 func runs, 119 CPU-minutes) that is about 15 CPU-minutes, some two
+minutes of wall time on eight cores.
