@@ -34,8 +34,8 @@ and the output stack and the high-side shifter are drawn in Magic.
 
 ## Results
 
-Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit c9bc301 on 2026-12-21
-(run CI-10), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
+Figures are from `signoff run` in a clean-clone `bash .ci/run` of commit 3cdd85b on 2026-12-21
+(run CI-11), whose closing sign-off lines were `SIGNOFF PASS high_shifter`, `SIGNOFF OPEN ocostack`
 and `SIGNOFF PASS output_stack`. The output stack and the high-side shifter are simulated from
 their extracted layouts (Magic's extraction with the fingers joined again, see the note on
 extracted fingers), and every other block from its schematic with junction areas and estimated
@@ -106,29 +106,30 @@ and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## CI time
 
-From run CI-10 (clean clone of c9bc301, 8 cores). `make test` took 38.5 minutes (2310 s), of
-which the sign-off of ocostack took 35 minutes. The per-bench times are the sum of each run's wall
-time while eight shared the machine, so they are close to CPU time.
+From run CI-11 (clean clone of 3cdd85b, 8 cores). `make test` took 41.5 minutes (2486 s), of
+which the sign-off of ocostack took 37.5 minutes. The per-bench times are the sum of each run's
+wall time while eight shared the machine, so they are close to CPU time.
 
 | Part | Runs | Minutes |
 |---|---|---|
-| tran_fast (5 corners and 50 mismatch samples) | 55 | 100 |
-| hold | 10 | 38 |
-| stress | 10 | 31 |
-| stress_mc | 12 | 27 |
-| func | 5 | 23 |
+| tran_fast (5 corners and 50 mismatch samples) | 55 | 126 |
+| hold | 10 | 34 |
+| stress | 10 | 26 |
+| stress_mc | 12 | 22 |
+| func | 5 | 22 |
 | slice | 35 | 21 |
-| tran_econ, tran_750 | 10 | 20 |
-| every other ocostack bench | 110 | 21 |
-| signoff/output_stack.toml, its bench | 20 | 13 |
-| signoff/high_shifter.toml, its bench | 10 | 3 |
+| tran_econ, tran_750 | 10 | 24 |
+| every other ocostack bench | 110 | 22 |
+| signoff/output_stack.toml, its bench | 20 | 16 |
+| signoff/high_shifter.toml, its bench | 10 | 4 |
 
-The whole run is over the 30 minutes that the plan aims at. The same tests with a trial keeper in
-the high-side shifter (run CI-9, note on high-side settling) took 28.5 minutes just before it.
-The benches that hold no high-side shifter (the level shifter's, the input buffer's and the output
-stack's) took 1.4 to 2 times as long in CI-10 as in CI-9, so the machine's speed, not the trial,
-made most of that difference. The 50 mismatch samples of tran_fast take about a third of the
-total, since each one passes the supply ramp and the driver's start-up with all eight slices in
-the netlist, and its window cannot move earlier while the edges are still settling. The decks'
-steps and tolerances, and the solver of the periodic decks, were chosen for time (see the note on
-simulation time).
+The whole run is over the 30 minutes that the plan aims at. The machine's speed moves the total
+by half again from run to run: the same tests took 28.5 minutes in CI-9 (with a trial keeper,
+note on high-side settling), 38.5 in CI-10 and 41.5 in CI-11, and tran_fast, whose deck did not
+change between CI-10 and CI-11, took 100 CPU-minutes in one and 126 in the other. The benches
+that hold no high-side shifter (the level shifter's, the input buffer's and the output stack's)
+took 1.4 to 2 times as long in CI-10 as in CI-9. The 50 mismatch samples of tran_fast take about
+a third of the total, since each one passes the supply ramp and the driver's start-up with all
+eight slices in the netlist, and its window cannot move earlier while the edges are still
+settling. The decks' steps and tolerances, and the solver of six of the whole-driver decks, were
+chosen for time (see the note on simulation time).
