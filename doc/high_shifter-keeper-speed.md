@@ -12,5 +12,5 @@
   500 MHz, so it stays weak and the history dependence is reported instead.
 - A keeper four times as wide (trial of the high-side settling note, clean-clone run CI-9) took
   the time constant of x's levels from about 50 to about 12 ns and the fast-range rise at typical
-  from 310 to 295 ps, but it rests x nearer VMID, so a 200 ps pulse reaches only 70 % of gp's
+  from 310 to 295 ps, but it rests x nearer VMID, so a 200 ps pulse reaches only 62 % of gp's
   swing at typical (hs_no_overlap, 93.6 % before). It is not applied.

@@ -173,9 +173,10 @@ Whether the keeper as drawn loses the same margin once x has settled was probed 
 bench's data replaced by 100 periods at 500 MHz, 2 ns high and then a 200 ps low pulse (scratch
 copy of 788274c, typical and slow_cold; gp's peak during the pulse, not the row's window). At
 typical x rests at 2.63 V before the pulse (2.58 V at the end of the stream) and gp reaches its
-full swing, so the margin holds there. At slow_cold x rests at 2.29 V, 0.04 V above VMID, and gp
-peaks at 41 % of its swing; the bench's own pattern gives 59 % there by the row's measure, so the
-overlap after a short pulse at slow_cold also depends on the data before it.
+full swing, so the margin holds there. At slow_cold x rests at 2.29 V, 0.11 V above VMID
+(2.18 V), and gp peaks at 41 % of its swing; the bench's own pattern gives 59 % there by the
+row's measure, so the overlap after a short pulse at slow_cold also depends on the data before
+it, and not through x's resting level alone.
 
 The trial is not applied: it would trade the overlap row, which guards the stack against both
 halves conducting on a short pulse, for 15 ps of rise at typical, while fast_rise stays open at
