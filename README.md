@@ -52,10 +52,10 @@ Rows shown as open are on signoff/pending with their reasons.
 | stress | <= 3.3 V | 3.24 V | 3.28 V at fast, VMID +3 %, on a parked segment's mn1 | met |
 | stress_mismatch (project) | <= 3.3 V | | 3.28 V over 12 samples at slow_cold | met |
 | mc_swing | >= 95 % | | 98.8 % least over 50 samples at slow_cold | met |
-| mc_duty | +-8 % | | -0.4 % to +1.1 % over 50 samples at slow_cold | met |
+| mc_duty | +-8 % | | -0.4 % to +1.1 % over 50 samples at slow_cold, 14 ns after the supplies settle; near +5 % once the high side has settled (note on high-side settling) | met |
 | power | <= 200 mW | 368 mW | typical only | open |
 | function_typical | 0 errors | 0 of 11 pulses | typical only | met |
-| function | 0 errors | 0 | at slow a 700 ps low pulse comes out as a runt | open |
+| function | 0 errors | 0 | At slow a 700 ps low pulse comes out as a runt and high pulses of 600 ps or less can be lost. At slow_cold low pulses of 500 ps or less are lost or come out as runts. The function bench's shortest pulse is 550 ps. | open |
 | startup_time (project) | <= 10 ns | 2.1 ns | 4.9 ns at slow | met |
 | startup, hold, no_overlap | <= 5 %, 5 %, 0.3 V | 0.004 %, 0.0002 %, 30 uV | 0.006 %, 0.52 %, 40 uV at slow | met |
 | powerup_stress (project) | <= 3.3 V | 2.85 V | 2.85 V at fast | met |
@@ -64,10 +64,11 @@ Rows shown as open are on signoff/pending with their reasons.
 | model_delay, model_bench, logic_*, flow_* | | | | not built |
 
 The fast-range figures are taken 14 ns after the supplies settle, as the decks measure them. The
-edges are still shortening then, because the high-side shifter's coupled node relaxes to its
-level over many periods. In probe runs to 200 ns (scratch copies of the deck, not CI) the rise and
-fall at typical settle at 284 and 246 ps, and the rise at slow_cold near 320 ps, with a duty error
-of about +5 % there (note on high-side settling).
+edges are still moving then, because the high-side shifter's coupled node relaxes to its level
+over many periods. At typical and slow_cold they shorten, and at slow they lengthen and the duty
+error grows more negative, so the figures at slow are those of the first periods. In probe runs to
+200 ns (scratch copies of the deck, not CI) the rise and fall at typical settle at 284 and 246 ps,
+and the rise at slow_cold near 320 ps (note on high-side settling).
 
 The drawn blocks have their own configurations. signoff/output_stack.toml (DRC, LVS, extraction
 and the one-segment bench on Magic's netlist) and signoff/high_shifter.toml (the same, with the
